@@ -1,0 +1,35 @@
+* fixture_analog: minilog_analog under the architecture's bench conditions.
+*  - IREF: PTAT, If(T) = ifnom T/300.15 K (32.5 nA at 27 C), from the bench supply VBN
+*  - IIN: DC equal to IREF (times 1 + m sin(2 pi fsig t)) through 1 GOhm // cin (2 pF)
+*  - ILP, IBP, IHP: sunk from nodes held at 0.75 V with 1 pF
+*  - bench currents come from VBN, never from VDDA; I(VDDA) is the macro's alone
+*  - the sequencer's outputs are held as a finished wake-up leaves them: BOOST = 0,
+*    QSEL_INT = qsel; PD_N = pdn; QTRIM = trim (two's complement, -8..7)
+.include ../spice/minilog_analog.sp
+.param vdd=1.5 vdd_logic=1.2
+.param ifnom=32.5n m=0 fsig=1k cin=2p qsel=0 pdn=1 boost=0 trim=0
+.param tc={trim<0 ? trim+16 : trim}
+.param tb3={floor(tc/8)} tb2={floor(tc/4)-2*floor(tc/8)} tb1={floor(tc/2)-2*floor(tc/4)}
+.param tb0={tc-2*floor(tc/2)}
+VDDA vdda 0 {vdd}
+VDDL vddl 0 {vdd_logic}
+VBN vbn 0 2.5
+BIREF vbn iref I={ifnom}*(temper+273.15)/300.15
+BIIN vbn iin I={ifnom}*(temper+273.15)/300.15*(1+{m}*sin(2*3.14159265359*{fsig}*time))
+IAC vbn iin dc 0 ac 1
+RS iin 0 1G
+CS iin 0 {cin}
+VLP ilp 0 0.75
+CLP ilp 0 1p
+VBP ibp 0 0.75
+CBP ibp 0 1p
+VHP ihp 0 0.75
+CHP ihp 0 1p
+VPDN pd_n 0 {vdd_logic*pdn}
+VBST boost 0 {vdd_logic*boost}
+VQS qsel_int 0 {vdd_logic*qsel}
+VT3 qt3 0 {vdd_logic*tb3}
+VT2 qt2 0 {vdd_logic*tb2}
+VT1 qt1 0 {vdd_logic*tb1}
+VT0 qt0 0 {vdd_logic*tb0}
+XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int qt3 qt2 qt1 qt0 por_n minilog_analog

@@ -1,0 +1,26 @@
+* compressor: summing node S, log diode, and a level shift of VBE(If) up to T,
+* the base line of its integrator (Frey's state-space log-domain cell).
+*   V(S) = n VT ln(in/Is4),  V(T) = V(S) + n VT ln(If/Is4)
+* The shift diode QF injects If into S; MCN sinks the same If from the same tau line,
+* so QU carries in alone. A mismatch of the two only moves the DC of in, never the
+* transfer function (the cell is linear in the currents).
+* PT, NT: tau gate lines (If, x8 in BOOST). PD: 1.5 V, high = power down.
+* Headroom: V(T) = 2 VBE(k = 4) = 1.07 V at tt, about 1.2 V at ss_cold; MSH needs 0.1 V.
+.subckt compressor S T PT NT PD VDDA VSS
+* log diode of in, k = 4 units
+XQU1 S S VSS VSS npn13G2 Nx=1 selft=0
+XQU2 S S VSS VSS npn13G2 Nx=1 selft=0
+XQU3 S S VSS VSS npn13G2 Nx=1 selft=0
+XQU4 S S VSS VSS npn13G2 Nx=1 selft=0
+* level-shift diode carrying If, k = 4 units
+XQF1 T T S VSS npn13G2 Nx=1 selft=0
+XQF2 T T S VSS npn13G2 Nx=1 selft=0
+XQF3 T T S VSS npn13G2 Nx=1 selft=0
+XQF4 T T S VSS npn13G2 Nx=1 selft=0
+* shift current If from the PMOS tau line (unit W/L = 4, W L = 100 um^2)
+XMSH T PT VDDA VDDA sg13_hv_pmos w=20.4u l=5u ng=1 m=1
+* cancels the shift diode's emitter current at S (NMOS tau unit W/L = 2, W L = 200 um^2)
+XMCN S NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+* power-down clamp of T (no node floats)
+XMCL T PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+.ends compressor
