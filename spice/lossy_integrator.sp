@@ -2,8 +2,9 @@
 *   C dV(K)/dt = If (in/x) - If   ->   tau dx/dt = in - x,   tau = C n VT / If
 * QI's emitter charges the 20 pF cap by If in/x (its base sits at V(T) from the compressor),
 * the NMOS tau sink discharges it by If. f0 = If/(2 pi C n VT) = 9.82 kHz at 32.5 nA, 27 C.
+* BST (1.5 V): BOOST, tau / 8 during wake-up clocks 1 to 20 (R7).
 * VH: collector rail from the power-down header (clamped to VSS in power-down, R5).
-.subckt lossy_integrator T K VH NT PD VSS
+.subckt lossy_integrator T K VH NT NTB BST PD VSS
 * charging transistor, k = 4 units (matches the compressor's k = 4 diodes in the loop)
 XQI1 VH T K VSS npn13G2 Nx=1 selft=0
 XQI2 VH T K VSS npn13G2 Nx=1 selft=0
@@ -13,6 +14,10 @@ XQI4 VH T K VSS npn13G2 Nx=1 selft=0
 XC1 K VSS cap_cmim w=115.4u l=115.4u
 * If sink from the NMOS tau line (unit W/L = 2, W L = 200 um^2, same as the compressor's)
 XMSK K NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+* BOOST leg: 7 more units while BST is high (tau / 8), switched with the compressor's legs
+* (switch on the VSS side: its channel charge stays off the cap node)
+XMSK7 K NTB KB VSS sg13_hv_nmos w=140u l=10u ng=1 m=1
+XSSK7 KB BST VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * power-down: cap and emitters to VSS
 XMCL K PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 .ends lossy_integrator
