@@ -1,6 +1,6 @@
 * fixture_top: the whole macro (minilog_biquad, wake_seq through d_cosim) under the
 * architecture's bench conditions; see fixture_analog.inc for the sources and loads.
-*  - VDDA and VDDL ramp up in 10 us from t = tsup (VDDL after tvddl)
+*  - VDDA and VDDL ramp up in 30 us from t = tsup (VDDL after tvddl)
 *  - CLK: 32.768 kHz from the bench, stopped (low) while clkrun = 0 ... t < tclk
 *  - PD_N rises at tpdn and falls again at tpd (tpd = 1 s: never in the run)
 * wake_seq's shared object comes from `make cosim`.
@@ -11,8 +11,8 @@
 .param tc={trim<0 ? trim+16 : trim}
 .param tb3={floor(tc/8)} tb2={floor(tc/4)-2*floor(tc/8)} tb1={floor(tc/2)-2*floor(tc/4)}
 .param tb0={tc-2*floor(tc/2)}
-VDDA vdda 0 PWL(0 0 {tsup+1u} 0 {tsup+11u} {vdd})
-VDDL vddl 0 PWL(0 0 {tsup+tvddl+1u} 0 {tsup+tvddl+11u} {vdd_logic})
+VDDA vdda 0 PWL(0 0 {tsup+1u} 0 {tsup+31u} {vdd})
+VDDL vddl 0 PWL(0 0 {tsup+tvddl+1u} 0 {tsup+tvddl+31u} {vdd_logic})
 VBN vbn 0 2.5
 BIREF vbn iref I={ifnom}*(temper+273.15)/300.15
 BIIN vbn iin I={ifnom}*(temper+273.15)/300.15*(1+{m}*sin(2*3.14159265359*{fsig}*time))

@@ -1,5 +1,7 @@
-* wake: transistors with wake_seq (d_cosim, Verilator). Supplies up at 0, PD_N rises at
-* 50 us; READY must rise on the 28th CLK rise, with LP within 1% of its final value.
+* wake: transistors with wake_seq (d_cosim, Verilator; `make cosim` first). Supplies up at
+* t = 0, PD_N rises at 50 us, QSEL 0, nominal If. Post: READY's clock count, LP's error
+* at READY against its final value (mean over 2.3-2.5 ms), and bias_on_us (R13): the time
+* from PD_N's rise until the IREF line is within 2 mV of its final voltage.
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -15,7 +17,7 @@ let ilp = -i(vlp)
 let clk = v(clk)
 let ready = v(ready)
 let pdn = v(pd_n)
-let boost = v(xdut.boost)
-wrdata wake.dat ilp clk ready pdn boost
+let viref = v(iref)
+wrdata wake.dat ilp clk ready pdn viref
 .endc
 .end

@@ -8,7 +8,7 @@
 *     = 0.18 + 0.32 !T3 + 0.16 T2 + 0.08 T1 + 0.04 T0 + 0.3 Q
 *   O1 = (2 - 1.5 b) If into S1, O2 = 1.5 If out of S2, O3 = 1.5 If out of IHP (R1)
 * Logic inputs are 1.5 V levels: PDN (1 = active) and PD, Q/QB, T0..T3 and complements.
-.subckt bias IREF PT PTB NTB VH S1 S2 IHP B K1 PDN PD Q QB T0 T0B T1 T1B T2 T2B T3 T3B VDDA VSS
+.subckt bias IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB T0 T0B T1 T1B T2 T2B T3 T3B VDDA VSS
 * ---- reference: diode-connected NMOS unit at the IREF pin (bench source, never VDDA).
 * The pin is the NMOS gate line of every sink (NT in the other blocks) (tau and offsets alike), so all sinks
 * come up together with IREF.
@@ -71,6 +71,11 @@ XSKQ K1 Q KQ VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * about 10 mV drop at 1 uA, opens in power-down, VH then clamped to VSS
 XMHD VH PD VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMHC VH PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
+* VHC, the collector rail of the integrators and the multiplier's follower, hangs a PMOS
+* diode below VH (about 0.6 V at 4 If, 0.7 V at 18 If in BOOST): at wake-up the cap nodes
+* start at VSS, and a rail at VDDA put 1.5 V across those npn (vce bench, design notes).
+XMHL VHC VHC VH VDDA sg13_hv_pmos w=10u l=5u ng=1 m=1
+XMHCC VHC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- start-up path: the gate lines carry about 12 pF (NT) and 4 pF (PT) of weak-inversion
 * gate, which IREF alone charges in about 200 us (R13). At the power-down release, PD's fall
 * kicks GS1 low through CK1 (an hv NMOS gate, about 0.5 pF;
@@ -78,10 +83,10 @@ XMHC VH PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * rise kicks GS2 high and MSU2 pulls PT down. MR1/MR2 (7 MOhm) restore the gates in about 7 us and hold them off firmly (a weaker
 * restore let the operating-point search turn MSU1 on).
 * Overshoot is clamped by the line's own diode. No static current: MR1/MR2 only hold gates.
-XCK1 GS1 PD VSS VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
+XCK1 PD GS1 PD VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
 XMR1 GS1 VSS VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 XMSU1 IREF GS1 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1
-XCK2 GS2 PDN VDDA VDDA sg13_hv_pmos w=10u l=10u ng=1 m=1
+XCK2 PDN GS2 PDN VDDA sg13_hv_pmos w=10u l=10u ng=1 m=1
 XMR2 GS2 VDDA VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
 XMSU2 PT GS2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
 * ---- power-down: IREF clamped below 0.1 V (R6), gate lines cut to their off rail

@@ -1,0 +1,22 @@
+* thd: low-pass THD at 1 kHz with a sinusoid of 0.5 If on DC If (m = 0.5), QSEL 0.
+* 6 ms to settle (about 90 time constants of the slowest pole at Q = 2), then 5 periods
+* resampled (maximum step 2 us, 500 points a period) for the DFT in the post script.
+* Also written: the least output currents over the window (R1: each at least 0.2 If).
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include fixture_analog.inc
+.param m=0.5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+tran 1u 11m 0 2u
+let ilp = -i(vlp)
+let ibp = -i(vbp)
+let ihp = -i(vhp)
+wrdata thd.dat ilp ibp ihp
+.endc
+.end

@@ -1,0 +1,26 @@
+* tune: band-pass f0 at If = 100 nA and at 10 nA (IIN DC = IREF), QSEL 0, QTRIM 0; the
+* post script prints tune.f0_ratio = f0(100 nA) / f0(10 nA).
+.lib cornerHBT.lib hbt_typ
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include fixture_analog.inc
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+alterparam ifnom=100n
+reset
+op
+ac dec 200 3k 300k
+let ibp = mag(i(vbp))
+wrdata tune_100n.dat ibp
+alterparam ifnom=10n
+reset
+op
+ac dec 200 300 30k
+let ibp = mag(i(vbp))
+wrdata tune_10n.dat ibp
+.endc
+.end
