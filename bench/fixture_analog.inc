@@ -35,8 +35,19 @@ VT0 qt0 0 {vdd_logic*tb0}
 XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int qt3 qt2 qt1 qt0 por_n minilog_analog
 * Initial guesses for the operating point (tt values). Without them Newton's gmin and source
 * stepping can fail at ss_cold and leave ngspice's transient fallback in a dead state.
-.nodeset v(iref)=0.473 v(xdut.pt)=0.927 v(xdut.ptb)=0.927 v(xdut.ntb)=0.473 v(xdut.vh)=1.5 v(xdut.vhc)=0.88
+.nodeset v(iref)=0.473 v(xdut.pt)=0.927 v(xdut.ptb)=0.927 v(xdut.ntb)=0.473 v(xdut.vh)=1.5 v(xdut.vhc)=1.0
 .nodeset v(xdut.k1)=0.548 v(xdut.k2)=0.548 v(xdut.s1)=0.545 v(xdut.s2)=0.545
 .nodeset v(xdut.t1)=1.09 v(xdut.t2)=1.09 v(xdut.b)=1.05 v(xdut.xcore.xm.n)=0.51
 .nodeset v(xdut.u)=0.83 v(xdut.xex.mb)=0.81 v(iin)=0.53
 .nodeset v(xdut.pdn)={vdd*pdn} v(xdut.pd)={vdd*(1-pdn)} v(xdut.en)={vdd} v(xdut.enb)=0
+* Guesses for the control logic's inner nodes (level shifters, VDDL detector): their
+* leakage-level devices leave these nodes nearly floating for Newton's first steps.
+.nodeset v(xdut.xdet.x)=0 v(xdut.xdet.m)=0 v(xdut.xdet.p)={vdd} v(xdut.xdet.p3)={vdd}
+.nodeset v(xdut.xdet.vab)=0 v(xdut.xdet.nr)={vdd_logic} v(por_n)={vdd_logic}
+.nodeset v(xdut.xlpd.enb)=0 v(xdut.xlpd.nq)={vdd_logic} v(xdut.xlpd.inb)={vdd_logic*(1-pdn)} v(xdut.xlpd.n1)=0
+.nodeset v(xdut.xlbs.enb)=0 v(xdut.xlbs.nq)={vdd_logic} v(xdut.xlbs.inb)={vdd_logic*(1-boost)} v(xdut.xlbs.n1)=0
+.nodeset v(xdut.xlqs.enb)=0 v(xdut.xlqs.nq)={vdd_logic} v(xdut.xlqs.inb)={vdd_logic*(1-qsel)} v(xdut.xlqs.n1)=0
+.nodeset v(xdut.xlt3.enb)=0 v(xdut.xlt3.nq)={vdd_logic} v(xdut.xlt3.inb)={vdd_logic*(1-tb3)} v(xdut.xlt3.n1)=0
+.nodeset v(xdut.xlt2.enb)=0 v(xdut.xlt2.nq)={vdd_logic} v(xdut.xlt2.inb)={vdd_logic*(1-tb2)} v(xdut.xlt2.n1)=0
+.nodeset v(xdut.xlt1.enb)=0 v(xdut.xlt1.nq)={vdd_logic} v(xdut.xlt1.inb)={vdd_logic*(1-tb1)} v(xdut.xlt1.n1)=0
+.nodeset v(xdut.xlt0.enb)=0 v(xdut.xlt0.nq)={vdd_logic} v(xdut.xlt0.inb)={vdd_logic*(1-tb0)} v(xdut.xlt0.n1)=0

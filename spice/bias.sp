@@ -71,10 +71,11 @@ XSKQ K1 Q KQ VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * about 10 mV drop at 1 uA, opens in power-down, VH then clamped to VSS
 XMHD VH PD VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 XMHC VH PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-* VHC, the collector rail of the integrators and the multiplier's follower, hangs a PMOS
-* diode below VH (about 0.6 V at 4 If, 0.7 V at 18 If in BOOST): at wake-up the cap nodes
+* VHC, the collector rail of the integrators and the multiplier's follower, hangs a wide PMOS
+* diode below VH (0.4 to 0.55 V from 4 If to 18 If in BOOST, W/L = 40: a W/L of 2 dropped
+* 0.8 V at If = 100 nA and saturated the integrators at ss_cold): at wake-up the cap nodes
 * start at VSS, and a rail at VDDA put 1.5 V across those npn (vce bench, design notes).
-XMHL VHC VHC VH VDDA sg13_hv_pmos w=10u l=5u ng=1 m=1
+XMHL VHC VHC VH VDDA sg13_hv_pmos w=40u l=1u ng=1 m=1
 XMHCC VHC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- start-up path: the gate lines carry about 12 pF (NT) and 4 pF (PT) of weak-inversion
 * gate, which IREF alone charges in about 200 us (R13). At the power-down release, PD's fall
