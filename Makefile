@@ -8,12 +8,40 @@ CONFIG  := signoff/minilog_biquad.toml
 
 include mk/*.mk
 
-.PHONY: help ac cosim test
+.PHONY: help setup ac cosim test signoff-run wake-rtl-figures pending
+
+# The suites of `make test`, each failing on a failing case; signoff-run last.
+TEST_SUITES := meas-test wake-sim wake-cosim-test blocks-test trim-test checks review signoff-run
+
 help:
 	@echo "make ac    AC response at tt (band-pass f0 and Q)"
 	@echo "make test  every test: measurement code, blocks, wake_seq, project checks, sign-off"
 
-cosim: wake-cosim
+setup:
+	bash scripts/setup.sh
 
-ac: cosim
+cosim: setup
+	$(MAKE) --no-print-directory wake-cosim
+
+ac: setup
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
+
+test: cosim
+	tclsh tests/run_all.tcl $(TEST_SUITES)
+
+# The whole sign-off: every row at every corner, the 30 mismatch samples. Its last line is
+# the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is listed in
+# signoff/pending (exit 0), anything else fails.
+signoff-run: cosim
+	$(SIGNOFF) run $(CONFIG) -j $$(nproc) | tee build/signoff-run.log
+	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# Figures of the Icarus test for the sign-off's command bench wake_rtl.
+wake-rtl-figures:
+	@$(MAKE) -s --no-print-directory wake-sim > build/wake/wake_rtl_figures.log 2>&1; \
+	line=$$(tail -n 1 build/wake/wake_rtl_figures.log); \
+	echo "$$line" | grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' || { cat build/wake/wake_rtl_figures.log; exit 1; }; \
+	echo "$$line" | awk '{print "passed_cases = " $$1; print "failed_cases = " $$3}'
+
+pending:
+	@cat signoff/pending

@@ -5,15 +5,19 @@
 #                                           SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set
 #   tclsh scripts/trim_search.tcl step K    run by the deck's own ngspice session (in SIGNOFF_DIR)
 #
-# The driver writes trim.sp in $SIGNOFF_DIR and runs `ngspice -b trim.sp` there once. The deck
-# includes $SIGNOFF_HEADER (models with their mismatch libraries, .option seed, .temp, vdd),
+# The driver runs two ngspice sessions (`ngspice -b`) in $SIGNOFF_DIR, both from decks that
+# include $SIGNOFF_HEADER (models with their mismatch libraries, .option seed, .temp, vdd),
 # $SIGNOFF_NETLIST (the leaf cells), then the levels above the cells (spice/biquad_core.sp,
-# spice/minilog_analog.sp) and bench/fixture_analog.inc by absolute paths; ngspice resolves a
+# spice/minilog_analog.sp) and bench/fixture_analog.inc by absolute paths. ngspice resolves a
 # nested relative .include from the folder of the file that holds it, and keeps the first
 # definition of a subcircuit ("redefinition of .subckt ..., ignored"), so the cells of
-# $SIGNOFF_NETLIST are the ones simulated. Every AC run of a sample is an alterparam/reset in
-# that one session, which keeps the sample's mismatch draw. After each run the deck calls this
-# script (`shell`) for the next step and `source`s the ngspice script it writes (stepK.ctl).
+# $SIGNOFF_NETLIST are the ones simulated (a copy of cells.spice with 81.6 um caps gave f0 =
+# 18.9 kHz). op0.sp only lists the circuit's nodes and their voltages at code 0; trim.sp gives
+# each node a nodeset parameter (nodeset.inc) and runs the whole search in ONE session: every
+# code and QSEL is an alterparam/reset there, which keeps the sample's mismatch draw (seed 2,
+# code 0 again after code 3: the same op to 10 digits). Between analyses the deck calls this
+# script (`shell ... step K`) and `source`s the ngspice script it writes (stepK.ctl); the
+# search's state is state.txt.
 #
 # The search (architecture.md, Budgets; design-review.md R9, R11). The damping 1/Q is linear in
 # the QTRIM code, STEP = 0.04 a code (b rises by 0.04 a code, so 1/Q falls by 0.04: the sign
@@ -26,8 +30,8 @@
 # search costs at most three AC runs at QSEL 0. With that code at QSEL 1: an AC run gives
 # bp_q5_trimmed, and a 2 ms transient with a step of 0.1 If on IIN at 0.1 ms gives the decay
 # of the band-pass ringing: q5_decay_ratio = half peak-to-peak of IBP 1.6 to 2.0 ms over that
-# of 0.2 to 0.6 ms (about 3e-4 at Q = 5, 0.1 at Q = 20, 1 or more when it oscillates);
-# q5_stable = 1 when it is below DECAY_MAX.
+# of 0.2 to 0.6 ms (6e-5 and 4e-4 at Q = 4.3 and 5.4, samples 1 and 2; exp(-pi f0 1.4 ms / Q)
+# = 0.12 at Q = 20; 1 or more when it oscillates); q5_stable = 1 when it is below DECAY_MAX.
 #
 # Prints: bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed, q5_stable, q5_decay_ratio,
 # ac_runs (AC runs at QSEL 0), bp_f0_hz (trimmed). Exits 1 when a simulation, a step or a
@@ -77,7 +81,10 @@ proc trim::clamp {c} {
 proc trim::code_from {c d s} {
     variable TARGET
     if {!($s != 0)} { fail "code_from: zero slope" }
-    return [clamp [expr {$c + round(($d - $TARGET) / double($s))}]]
+    # halves round away from zero, also where the division lands a hair short of one
+    set x [expr {($d - $TARGET) / double($s)}]
+    set x [expr {$x + ($x < 0 ? -1e-9 : 1e-9)}]
+    return [clamp [expr {$c + round($x)}]]
 }
 
 # The slope to use after runs {c0 q0} and {c1 q1}: the measured one, unless it is off STEP
@@ -138,6 +145,16 @@ proc trim::next {runs} {
 }
 
 # ------------------------------------------------------------------ run folder
+#
+# Each evaluation (a "job": code, QSEL) is two steps of the deck's session:
+#   op:       alterparam trim, qsel; reset; op; print all > op_N.txt
+#   analysis: alterparam of every node's nodeset parameter to the op just found; reset; the
+#             analysis (AC, or AC and transient at QSEL 1) and its wrdata files
+# The second op starts on its own solution, so Newton converges at once. This matters: where
+# Newton, gmin and source stepping fail, ngspice's transient operating point (optran) leaves
+# a state whose AC is wrong (sample 2 at QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the
+# transient; 5.4 from AC after this polish). The step after the analysis checks that no
+# transient operating point ran in it (trim.log), and fails the run otherwise.
 
 proc trim::read_lines {file} {
     set fh [open $file r]
@@ -163,63 +180,115 @@ proc trim::peak {file} {
     return [list [dict get $r q] [dict get $r f0]]
 }
 
-# The runs made so far: plan.txt holds one line `K CODE` for each AC run at QSEL 0 that the
-# deck was given; run K wrote ac_runK.dat.
-proc trim::runs {} {
-    set runs {}
-    foreach line [read_lines plan.txt] {
-        lassign $line k c
-        set f ac_run$k.dat
-        if {![file exists $f]} { fail "run $k (code $c) wrote no $f" }
-        lappend runs [list $c [lindex [peak $f] 0]]
+# Node voltages of `print all` after an op: a dict name -> value (branch currents and
+# device-internal nodes, whose names hold '#', left out).
+proc trim::op_values {file} {
+    if {![file exists $file]} { fail "no operating point file $file" }
+    set out [dict create]
+    foreach line [read_lines $file] {
+        if {[regexp {^(\S+)\s+=\s+(\S+)$} $line -> name value] && [string first # $name] < 0} {
+            if {![meas::is_number $value]} { fail "$file: $name = $value" }
+            dict set out $name $value
+        }
     }
-    return $runs
+    if {[dict size $out] == 0} { fail "$file holds no node voltages" }
+    return $out
+}
+
+# Times ngspice started a transient operating point so far (its notes go to stderr,
+# unbuffered, so trim.log holds them all when a step runs).
+proc trim::optran_count {} {
+    set n 0
+    foreach line [read_lines trim.log] {
+        if {[string match "*Transient op started*" $line]} { incr n }
+    }
+    return $n
 }
 
 proc trim::ctl {lines} {
     return "*ng_script\n.control\n[join $lines \n]\n.endc\n"
 }
 
-# Step K: writes stepK.ctl, the ngspice commands of the next AC run, of the final QSEL 1 runs
-# (once, into final.txt), or none.
+proc trim::load_state {} {
+    set fh [open state.txt r]
+    set s [read $fh]
+    close $fh
+    return $s
+}
+
+proc trim::save_state {s} {
+    write_file state.txt $s
+}
+
+# Step K of the deck's session: finishes the step of the current job, or starts the next
+# job, and writes stepK.ctl (ngspice commands; none once the final job is measured).
 proc trim::step {k} {
     variable AC_Q2
     variable AC_Q5
     variable TRAN
+    set s [load_state]
     set out step$k.ctl
-    if {[file exists final.txt]} {
+    set job [dict get $s job]
+    if {$job ne ""} {
+        lassign $job n code qsel phase count
+        if {$phase eq "op"} {
+            set lines [list "echo trim step $k: job $n, code $code, QSEL $qsel: the analysis"]
+            set idx [dict get $s nodes]
+            set vals [op_values op_$n.txt]
+            foreach name $idx i [lsearch -all $idx *] {
+                if {![dict exists $vals $name]} { fail "op_$n.txt has no node $name" }
+                lappend lines "alterparam ns$i=[dict get $vals $name]"
+            }
+            lappend lines "reset"
+            if {$qsel == 0} {
+                lappend lines $AC_Q2 "let ibp = mag(i(vbp))" "wrdata ac_$n.dat ibp"
+            } else {
+                lappend lines $AC_Q5 "let ibp = mag(i(vbp))" "wrdata ac_q5.dat ibp" \
+                    $TRAN "let ibp = -i(vbp)" "wrdata tran_q5.dat ibp"
+            }
+            dict set s job [list $n $code $qsel analysis [optran_count]]
+            save_state $s
+            write_file $out [ctl $lines]
+            return
+        }
+        if {[optran_count] != $count} {
+            fail "job $n (code $code, QSEL $qsel): the op on its own solution did not converge\
+                  (ngspice fell back on a transient operating point)"
+        }
+        if {$qsel == 0} {
+            dict lappend s runs [list $code [lindex [peak ac_$n.dat] 0] $n]
+        } else {
+            dict set s done 1
+        }
+        dict set s job ""
+    }
+    if {[dict get $s done]} {
+        save_state $s
         write_file $out [ctl [list "echo trim step $k: nothing more"]]
         return
     }
-    set runs [runs]
-    lassign [next $runs] move code
-    if {$move eq "run"} {
-        set n [expr {[llength $runs] + 1}]
-        set fh [open plan.txt a]
-        puts $fh "$n $code"
-        close $fh
-        write_file $out [ctl [list \
-            "echo trim step $k: AC run $n at code $code" \
-            "alterparam trim=$code" "reset" $AC_Q2 \
-            "let ibp = mag(i(vbp))" "wrdata ac_run$n.dat ibp"]]
-        return
-    }
-    write_file final.txt "$code\n"
+    set pairs {}
+    foreach r [dict get $s runs] { lappend pairs [lrange $r 0 1] }
+    lassign [next $pairs] move code
+    set qsel [expr {$move eq "run" ? 0 : 1}]
+    set n [expr {[dict get $s jobs] + 1}]
+    dict set s jobs $n
+    dict set s job [list $n $code $qsel op 0]
+    if {$qsel} { dict set s final $code }
+    save_state $s
     write_file $out [ctl [list \
-        "echo trim step $k: code $code after [llength $runs] AC runs, QSEL 1" \
-        "alterparam trim=$code" "alterparam qsel=1" "reset" $AC_Q5 \
-        "let ibp = mag(i(vbp))" "wrdata ac_q5.dat ibp" \
-        $TRAN "let ibp = -i(vbp)" "wrdata tran_q5.dat ibp"]]
+        "echo trim step $k: job $n, code $code, QSEL $qsel: the operating point" \
+        "alterparam trim=$code" "alterparam qsel=$qsel" "reset" "op" "print all > op_$n.txt"]]
 }
 
-# ------------------------------------------------------------------ the deck
+# ------------------------------------------------------------------ the decks
 
-proc trim::deck {root header netlist vdd vddl script} {
-    variable AC_Q2
+# The circuit: the sample's header and cells, the levels above the cells, the fixture.
+proc trim::body {title root header netlist vdd vddl} {
     variable TSTEP
     set istep [format %g [expr {$TSTEP + 1e-6}]]
-    return [join [list \
-        "* mismatch: trim search of one sample (written by scripts/trim_search.tcl)" \
+    return [list \
+        "* $title (written by scripts/trim_search.tcl)" \
         ".include $header" \
         ".include $netlist" \
         "* the levels above the cells; their own .include lines repeat the cells, ignored" \
@@ -229,41 +298,24 @@ proc trim::deck {root header netlist vdd vddl script} {
         "* the corner's supplies over the fixture's defaults (the last .param wins)" \
         ".param vdd=$vdd vdd_logic=$vddl" \
         "* R9 step into IIN: 0.1 If from [format %g $TSTEP] s, zero at DC (AC and op see none)" \
-        "ISTEP vbn iin PWL(0 0 [format %g $TSTEP] 0 $istep \{0.1*ifnom\})" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=10" \
-        "echo trim run 1 at code 0" \
-        $AC_Q2 \
-        "let ibp = mag(i(vbp))" \
-        "wrdata ac_run1.dat ibp" \
-        "shell tclsh $script step 1" \
-        "source step1.ctl" \
-        "shell tclsh $script step 2" \
-        "source step2.ctl" \
-        "shell tclsh $script step 3" \
-        "source step3.ctl" \
-        "echo trim deck finished" \
-        ".endc" \
-        ".end"] \n]\n
+        "ISTEP vbn iin PWL(0 0 [format %g $TSTEP] 0 $istep \{0.1*ifnom\})"]
 }
 
-# Half peak-to-peak of y over window w.
-proc trim::ring {ts ys w} {
-    lassign $w a b
-    return [expr {0.5 * ([meas::extreme $ts $ys $a $b max] - [meas::extreme $ts $ys $a $b min])}]
+proc trim::control_head {} {
+    return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "option numdgt=10" \
+        "* where Newton, gmin and source stepping fail, the transient operating point runs 3 ms" \
+        "* from power-up (the default 10 us leaves the bias lines half charged: a dead state)" \
+        "optran 1 1 1 1u 3m 0"]
 }
 
 proc trim::main {} {
     global env
-    variable TSTEP
     variable EARLY
     variable LATE
     variable DECAY_MAX
     variable RING_MIN
-    foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC} {
+    foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC SIGNOFF_TEMP} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set" }
     }
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -272,18 +324,42 @@ proc trim::main {} {
     set script [file normalize [info script]]
     set root [file dirname [file dirname $script]]
     set dir [file normalize $env(SIGNOFF_DIR)]
+    set body [list $root [file normalize $env(SIGNOFF_HEADER)] \
+        [file normalize $env(SIGNOFF_NETLIST)] $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)]
     cd $dir
-    foreach f [glob -nocomplain ac_run*.dat step*.ctl ac_q5.dat tran_q5.dat plan.txt final.txt \
-                   trim.sp trim.log] {
+    foreach f [glob -nocomplain ac_*.dat op_*.txt step*.ctl tran_q5.dat state.txt nodeset.inc \
+                   op0.sp op0.log op0.txt trim.sp trim.log] {
         file delete $f
     }
-    write_file plan.txt "1 0\n"
-    write_file trim.sp [deck $root [file normalize $env(SIGNOFF_HEADER)] \
-        [file normalize $env(SIGNOFF_NETLIST)] $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC) $script]
+
+    # Session 0: the circuit's node names, and their voltages at code 0, QSEL 0, for guesses.
+    write_file op0.sp [join [concat [trim::body "mismatch: node list" {*}$body] [control_head] \
+        [list "op" "print all > op0.txt" ".endc" ".end"]] \n]\n
+    if {[catch {exec ngspice -b op0.sp >& op0.log} msg opts]} {
+        fail "ngspice failed on op0.sp ([dict get $opts -errorcode]); see $dir/op0.log"
+    }
+    set vals [op_values op0.txt]
+    set nodes [dict keys $vals]
+    set lines {}
+    set i 0
+    foreach name $nodes {
+        lappend lines ".param ns$i=[dict get $vals $name]" ".nodeset v($name)=\{ns$i\}"
+        incr i
+    }
+    write_file nodeset.inc "* every node's nodeset as a parameter, set by each step's alterparam\n[join $lines \n]\n"
+    save_state [dict create nodes $nodes runs {} job "" jobs 0 done 0 final ""]
+
+    # Session 1: the search and the QSEL 1 runs, all in one ngspice session.
+    set lines [concat [trim::body "mismatch: trim search of one sample" {*}$body] \
+        [list ".include $dir/nodeset.inc"] [control_head]]
+    for {set k 1} {$k <= 10} {incr k} {
+        lappend lines "shell tclsh $script step $k" "source step$k.ctl"
+    }
+    lappend lines "echo trim deck finished" ".endc" ".end"
+    write_file trim.sp [join $lines \n]\n
     if {[catch {exec ngspice -b trim.sp >& trim.log} msg opts]} {
         fail "ngspice failed ([dict get $opts -errorcode]); see $dir/trim.log"
     }
-    # a step that failed left its message in trim.log (the shell's stderr) and no stepK.ctl
     set log [read_lines trim.log]
     set bad {}
     foreach line $log {
@@ -291,20 +367,17 @@ proc trim::main {} {
     }
     if {[llength $bad]} { fail "ngspice: [join [lrange $bad 0 4] {; }] (see $dir/trim.log)" }
     if {[lsearch -exact $log "trim deck finished"] < 0} { fail "the deck did not finish; see $dir/trim.log" }
-    foreach k {1 2 3} {
-        if {![file exists step$k.ctl]} { fail "step $k wrote no step$k.ctl; see $dir/trim.log" }
-    }
-    if {![file exists final.txt]} { fail "the search never reached its final code" }
-    set code [string trim [lindex [read_lines final.txt] 0]]
-
-    set runs [runs]
-    if {[lindex [next $runs] 0] ne "done" || [lindex [next $runs] 1] != $code} {
-        fail "the runs ($runs) do not end at code $code"
-    }
+    set s [load_state]
+    if {![dict get $s done]} { fail "the search did not reach its QSEL 1 runs in 10 steps" }
+    set code [dict get $s final]
+    set runs [dict get $s runs]
+    set pairs {}
+    foreach r $runs { lappend pairs [lrange $r 0 1] }
+    if {[next $pairs] ne [list done $code]} { fail "the runs ($pairs) do not end at code $code" }
     set q0 [lindex $runs 0 1]
     set k [lsearch -index 0 $runs $code]
-    set q [lindex $runs $k 1]
-    set f0 [lindex [peak ac_run[expr {$k + 1}].dat] 1]
+    lassign [lindex $runs $k] - q n
+    set f0 [lindex [peak ac_$n.dat] 1]
     lassign [peak ac_q5.dat] q5 f05
 
     set t [meas::read_table tran_q5.dat]
@@ -312,10 +385,10 @@ proc trim::main {} {
     set ys [meas::column $t ibp]
     set early [ring $ts $ys $EARLY]
     set late [ring $ts $ys $LATE]
-    set ifnom [expr {32.5e-9 * ($env(SIGNOFF_TEMP) + 273.15) / 300.15}]
-    if {!($early > $RING_MIN * 0.1 * $ifnom)} {
+    set istep [expr {0.1 * 32.5e-9 * ($env(SIGNOFF_TEMP) + 273.15) / 300.15}]
+    if {!($early > $RING_MIN * $istep)} {
         fail "QSEL 1 transient: IBP rings [meas::g $early] A after the step of\
-              [meas::g [expr {0.1 * $ifnom}]] A; no response"
+              [meas::g $istep] A; no response"
     }
     set ratio [expr {$late / $early}]
 
@@ -327,6 +400,12 @@ proc trim::main {} {
     puts [format "q5_decay_ratio = %.4g" $ratio]
     puts "ac_runs = [llength $runs]"
     puts [format "bp_f0_hz = %.6g" $f0]
+}
+
+# Half peak-to-peak of y over window w.
+proc trim::ring {ts ys w} {
+    lassign $w a b
+    return [expr {0.5 * ([meas::extreme $ts $ys $a $b max] - [meas::extreme $ts $ys $a $b min])}]
 }
 
 # ------------------------------------------------------------------ entry

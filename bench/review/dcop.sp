@@ -7,10 +7,11 @@
 *   bx1        the multiplier's output b x1, b = 0.5 at QSEL 0, QTRIM 0                  0.75 If
 *   shift      the PMOS shift currents at T1, T2; csink: the cancelling sinks at S1, S2  If
 *   charge     the integrators' charging emitters into K1, K2; sink: their NMOS sinks    If
-* The first op of this circuit ends in ngspice's transient-op fallback before the gate
-* lines have charged (about 200 us of IREF alone); a second op starts from there and
-* converges by Newton. A 0.5 ms transient from it then checks that it is the equilibrium
-* (post: op_drift_mv). If(T) comes from BIFX, the fixture's IREF expression as a voltage.
+* Two ops, the second from the first's solution: with the fixture before its logic guesses
+* (commit 3c12369) a first op ended in ngspice's transient-op fallback with the gate lines
+* uncharged (IREF at 0.26 V, not 0.47 V), and a second op converged from there. A 0.5 ms
+* transient from the op then checks that it is the equilibrium (post: op_drift_mv).
+* If(T) comes from BIFX, the fixture's IREF expression as a voltage.
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

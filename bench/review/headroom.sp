@@ -12,8 +12,8 @@
 *   line feeds   xbi.xmnpt (PT), xbi.xmnpb (PTB), xbi.xmpnb (NTB)
 * The legs switched off at this code carry nothing (their drains sit near their sources);
 * when on, their drains sit one small switch drop from the same nodes as the legs above.
-* Two ops: the first ends in the transient-op fallback before the gate lines charge, the
-* second converges from it (see dcop.sp); the post reads the second.
+* Two ops, the second from the first's solution (see dcop.sp); the post reads the second.
+* rev_dcop at ss_cold checks that this op is the equilibrium (op_drift_mv).
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_ss
 .lib cornerCAP.lib cap_typ

@@ -5,7 +5,7 @@
 * are written for bench/review/post/noise_share.tcl: each project device's share in % of
 * the total power (the npn13G2 and MOS subcircuits' inner elements summed per instance),
 * the ten largest, and the count above 1%.
-* The first op ends in ngspice's transient-op fallback; the second converges from it (dcop.sp).
+* Two ops, the second from the first's solution (see dcop.sp).
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

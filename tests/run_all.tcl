@@ -1,0 +1,19 @@
+# run_all.tcl: every suite of `make test`, in order; each is a make target that fails on a
+# failing case. Prints one line a suite and ends with `N passed, M failed` (suites).
+#   tclsh tests/run_all.tcl TARGET...
+set passed 0
+set failed 0
+foreach target $argv {
+    set start [clock seconds]
+    set code [catch {exec make --no-print-directory $target >@ stdout 2>@ stderr} msg]
+    set secs [expr {[clock seconds] - $start}]
+    if {$code} {
+        incr failed
+        puts "SUITE FAIL $target (${secs} s)"
+    } else {
+        incr passed
+        puts "SUITE PASS $target (${secs} s)"
+    }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,71 @@
+# minilog-biquad
+
+A hard macro for an IHP SG13G2 sensor-interface chip: a current-mode, Class A, log-domain
+universal biquad in the Kerwin-Huelsman-Newcomb structure. Two state-space log-domain lossy
+integrators (npn13G2 translinear loops on 20 pF cap_cmim capacitors) with their loss cancelled by
+translinear feedback give low-pass, band-pass and high-pass output currents with
+f0 = If / (2 pi C n VT), about 9.5 kHz from a 32.5 nA PTAT reference, Q = 2 or 5 (QSEL) and a
+4-bit damping trim (QTRIM). It draws about 0.8 uA from 1.5 V when active and under 1 nA when
+powered down. A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
+32.768 kHz clock.
+
+This is the first cut: every block in transistors (schematic level), the sequencer, a bench
+for every row of the specification, and the sign-off in CI. The drawn core, the behavioural
+model, the sequencer's OpenROAD flow and the datasheet are not built yet (signoff/pending).
+
+## Block diagram
+
+```
+        IIN ──► input_stage ──u──► mirror A ──► in1 ◄── O1 (bias: 2 If - 1.5 b If)
+      (log diode at the pin)   ▲ b x1           │  ◄── -x2 (expander copy)
+                               │                ▼
+                          multiplier ◄── x1 ── compressor 1 ──T1──► integrator 1 (K1, 20 pF) ── x1 ──► IBP
+                          (b = Idc1/If)         │
+   mirror B (x1 + x2) ──────────────► in2 ──► compressor 2 ──T2──► integrator 2 (K2, 20 pF) ── x2 ──► ILP
+        │                               ▲  O2 = 1.5 If
+        └──► IHP = in1 - x1 + O3  (expander: in1 copy + x2 copy - mirror B + O3)
+
+   biquad_core = integrator 1 + integrator 2 + multiplier (the block to be drawn)
+   IREF ──► bias: IREF line (NMOS sinks), PT line (PMOS sources), BOOST lines PTB/NTB,
+            offsets O1..O3, b legs (QSEL, QTRIM), header rails VH/VHC, start-up kick, power-down
+   CLK, PD_N, QSEL ──► wake_seq (1.2 V) ──► READY, BOOST, QSEL_INT ──► level_shifter x7 ──► 1.5 V
+   VDDL ──► vddl_detect: forces power-down, BOOST 0, Q = 2, QTRIM 0 while VDDL is absent; POR_N
+```
+
+Signal flow (all Class A totals): in1 = u + b x1 - x2 + O1, in2 = x1 + x2 - O2,
+tau x' = in - x in each integrator, b = 1 - 1/Q, so LP = 1/(p^2 + p/Q + 1), BP = p LP,
+HP = p^2 LP with p = s tau.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do everything on a fresh machine of this kind (they install the Debian packages
+they need through scripts/setup.sh):
+
+    make ac      # the main job: the AC response at tt, printing band-pass f0 and Q (QSEL 0 and 1)
+    make test    # every test; .ci/run calls it
+
+`make test` runs, in order: the measurement code's known-answer tests, wake_seq's Icarus test,
+its d_cosim run in ngspice, the level shifter and VDDL detector benches at three corners, the
+trim search's tests, the project checks, the design review's runs, and the whole sign-off
+(`signoff run signoff/minilog_biquad.toml`). It ends with `N passed, M failed` over those suites.
+
+The project needs the machine's sign-off command, `signoff` (with ngspice 45, Icarus Verilog,
+Verilator and the IHP SG13G2 kit under PDK_ROOT). Its last line is the verdict: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is on the list of open
+items, signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| spice/ | the circuit: one block a file (input_stage, compressor, lossy_integrator, multiplier, expander, biquad_core, bias, level_shifter, vddl_detect, minilog_analog, minilog_biquad, wake_seq_cosim) |
+| rtl/ | wake_seq.sv and its d_cosim wrapper |
+| bench/ | the sign-off benches (plain ngspice decks), their fixtures and post scripts; bench/checks and bench/review hold the project checks and the review runs |
+| scripts/ | measurement code (meas.tcl, measure.tcl), the trim search, setup |
+| tests/ | known-answer tests, wake_seq's testbench, block benches, runners |
+| signoff/ | the configuration, the locked limits (a copy of the shared lock) and pending |
+| docs/ | design notes (each failure met, its cause and fix) and the review table |

@@ -1,0 +1,73 @@
+# minilog-biquad: design notes
+
+Each design failure met, in the order met: symptom, cause, fix. Figures name the run that
+showed them (`signoff sim signoff/minilog_biquad.toml BENCH --corner C`, or a hand run of a
+deck under build/dev/ where said).
+
+## First cut (issue 2)
+
+1. **Operating point diverged with the kit's self-heating on.** Symptom: with the level
+   shifters and the VDDL detector in place, gmin and source stepping failed and ngspice
+   printed "Please check your power dissipation and improve your heat sink Rth!" (hand run of
+   the analog top at tt). Cause: the npn13G2 model's thermal node (rth 3.26 kK/W a unit) runs
+   away in the solver's intermediate states; at the currents of this design (below 0.3 uA,
+   below 1 V) self-heating is under 1 mK. Fix: every npn13G2 unit is instanced with
+   `selft=0`.
+2. **b legs of other lengths gave 5% less current than their W/L.** Symptom: Idc1 was
+   0.473 If for a planned 0.5 If and the cancel legs 8% high, so integrator 1's gain was 0.92
+   and Q came out 1.62 (hand run of the core at tt). Cause: the hv devices' current does not
+   scale exactly as W/L between L = 5 um and L = 39 um. Fix: every leg's W (PMOS) or L (NMOS)
+   was set from a simulated leg current at tt (within 1%).
+3. **Q centred off 2 by the loop's parasitic damping.** Symptom: with all gains at 1, Q was
+   2.13 at tt and Q5 5.6 (ac, tt). Cause: the loop nodes' phase, base currents and the
+   compressors' shift/sink ratio add a constant damping error of about -0.02. Fix: the b base
+   leg is 0.159 If (not 0.18 If), which moves both settings together: Q 2.01 and 5.07 at tt.
+4. **BOOST by the gate lines upset LP by 72% at BOOST's end.** Symptom: wake-up hand run at
+   tt: LP 72% off at 700 us, 1.1% at READY. Cause: the NMOS and PMOS tau lines move at
+   different speeds when their reference currents step by 8, so each integrator's shift/sink
+   ratio is far from 1 for tens of microseconds. Fix: the lines stay at If; each tau-setting
+   pair (compressor shift and cancel, integrator sink) has a 7-unit leg switched by BOOST.
+5. **Drain-side switches kicked T and S.** Symptom: 16% LP step at BOOST's end. Cause: the
+   switches' channel charge (a few fC) landed on 50 fF nodes, about 100 mV on T. Fix: the
+   switches sit between the legs and the supply.
+6. **The boosted equilibrium was not the normal one.** Symptom: LP 1.91 If and BP 1.21 If in
+   BOOST against 1.5 If (hand run, tt). Cause: in BOOST, T rises 50 mV, so the PMOS legs' VSD
+   drops and the boosted shift current was 3% above the sinks; the compressors' cancel error
+   (8 If x 3%) is an offset that BOOST does not scale in the offsets. Fix: the PMOS boost leg
+   is 6.88 units, sized in a boosted operating point at tt.
+7. **The boost legs' switching kicked the shared gate lines.** Symptom: LP 15% off 60 us after
+   BOOST's end, 2.0% at READY (wake, tt). Cause: an opening switch lets the leg's source swing
+   about 0.3 V, which couples through Cgs into the line that all other sinks use. Fix: the
+   boost legs have their own lines PTB and NTB (2 If); LP is now 0.26% off at READY.
+8. **The bias lines took 300 us to come up.** Cause: about 12 pF of weak-inversion gate on
+   the IREF line, charged by IREF alone (R13). Fix: a start-up kick at the power-down release
+   (MSU1/MSU2 through gate capacitors); bias_on_us is 144 at tt (wake).
+9. **A cap_cmim kick capacitor stopped the operating point.** Symptom: gmin and source
+   stepping failed once the two kick capacitors were cap_cmim. Fix: hv MOS gate capacitors.
+10. **90 uA in power-down.** Symptom: pd bench, tt: idd_pd_na = 90768. Cause: the MOS kick
+   capacitors were wired as transistors (drain on the kicked gate), which held the start-up
+   devices on. Fix: gate on the kicked node, drain and source on the driving logic line;
+   idd_pd_na = 0.0036 at tt.
+11. **VCE reached 1.4998 V at wake-up.** Symptom: vce, tt. Cause: the integrators' and the
+   multiplier's collectors hung from the header rail at VDDA while the cap nodes start at VSS.
+   Fix: those collectors hang from VHC, a PMOS diode below the header (0.4 to 0.55 V); vce_max
+   1.19 V at tt. A first diode of W/L = 2 dropped 0.8 V at If = 100 nA and saturated the
+   integrators at ss_cold (tune); it is W/L = 40.
+12. **Newton failed at ss_cold and at If = 10 or 100 nA.** Symptom: "source stepping failed",
+   then ngspice's transient fallback, whose AC came out wrong (tune, ss_cold: no peak). Cause:
+   the leakage-level nodes of the VDDL detector and level shifters leave the Jacobian nearly
+   singular. Fix: `rshunt=1e12` in the [spice] options (at most 1.55 pA a node) and operating
+   point guesses in bench/fixture_analog.inc.
+13. **A 10 us supply ramp stopped the wake transient.** Symptom: "Timestep too small" on the
+   IIN log diode at 6.5 us (wake, tt). Fix: the fixture ramps VDDA and VDDL in 30 us.
+
+From the block work on level_shifter and vddl_detect (tests/blocks):
+
+14. **vddl_detect's rising trip was 1.05 to 1.15 V** (first sizing), too close to VDDL's
+   1.14 V minimum. Cause: the feedback NMOS held the middle of the input stack near
+   VDDA - Vtn. Fix: feedback NMOS 0.3/10, input NMOS 0.3/5, two feedback PMOS in series: trips
+   0.89 V rising and 0.53 to 0.60 V falling at the three corners.
+15. **Cutting vddl_detect's leakage pushed its falling trip below 0.5 V.** Fix: only the first
+   input PMOS is long (10 um); worst VDDA current 0.17 nA (ff, 70 C, VDDL 1.14 V).
+16. **POR_N released early when VDDA comes up last** (at VDDA = 0.59 V). Fix (partial): a skewed
+   VDDL-side inverter releases it at 0.65 to 0.79 V; a VDDA-level detector would close it.
