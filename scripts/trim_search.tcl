@@ -65,6 +65,8 @@ namespace eval trim {
     variable DECAY_MAX 0.5
     # the least early ringing, as a fraction of the step, that counts as a response
     variable RING_MIN 0.05
+    # a node within this of 0, VDDA or VDDL in session 0 counts as a logic level (volts)
+    variable RAIL_TOL 0.02
 }
 
 proc trim::fail {msg} {
@@ -148,7 +150,8 @@ proc trim::next {runs} {
 #
 # Each evaluation (a "job": code, QSEL) is two steps of the deck's session:
 #   op:       alterparam trim, qsel; reset; op; print all > op_N.txt
-#   analysis: alterparam of every node's nodeset parameter to the op just found; reset; the
+#   analysis: alterparam of each node's nodeset parameter (nodes off the rails) to the op
+#             just found; reset; the
 #             analysis (AC, or AC and transient at QSEL 1) and its wrdata files
 # The second op starts on its own solution, so Newton converges at once. This matters: where
 # Newton, gmin and source stepping fail, ngspice's transient operating point (optran) leaves
@@ -315,6 +318,7 @@ proc trim::main {} {
     variable LATE
     variable DECAY_MAX
     variable RING_MIN
+    variable RAIL_TOL
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC SIGNOFF_TEMP} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set" }
     }
@@ -338,15 +342,26 @@ proc trim::main {} {
     if {[catch {exec ngspice -b op0.sp >& op0.log} msg opts]} {
         fail "ngspice failed on op0.sp ([dict get $opts -errorcode]); see $dir/op0.log"
     }
+    # Nodes at a rail (logic levels, switched-off legs) get no nodeset parameter: their level
+    # changes with the code and QSEL, and a nodeset carried from the last job pins them to the
+    # old one (samples 6, 11, 13, 14 and 20 then failed every operating-point method); the
+    # fixture's own nodesets, written from the code, stay in force for them.
     set vals [op_values op0.txt]
-    set nodes [dict keys $vals]
+    set nodes {}
+    dict for {name v} $vals {
+        set rail 0
+        foreach r [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)] {
+            if {abs($v - $r) < $RAIL_TOL} { set rail 1 }
+        }
+        if {!$rail} { lappend nodes $name }
+    }
     set lines {}
     set i 0
     foreach name $nodes {
         lappend lines ".param ns$i=[dict get $vals $name]" ".nodeset v($name)=\{ns$i\}"
         incr i
     }
-    write_file nodeset.inc "* every node's nodeset as a parameter, set by each step's alterparam\n[join $lines \n]\n"
+    write_file nodeset.inc "* the nodeset of each node off the rails as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
     save_state [dict create nodes $nodes runs {} job "" jobs 0 done 0 final ""]
 
     # Session 1: the search and the QSEL 1 runs, all in one ngspice session.

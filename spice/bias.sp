@@ -19,11 +19,14 @@ XMPT PT PT VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1 m=1
 * ---- BOOST lines PTB, NTB: diode copies of PT and NT for the BOOST legs alone. When the
 * legs switch, their sources swing about 0.3 V and kick their gate line through Cgs; on
 * a line of their own that kick disturbs no running device (on PT and NT it upset LP by
-* 15% at BOOST's end). Cost: 2 If.
-XMNPB PTB IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+* 15% at BOOST's end). NTB comes up first (fed from PT with 2 If into a 2-unit diode,
+* since it carries 5600 um^2 of leg gate) and PTB is fed from NTB: a boosted shift before
+* its boosted sink set an integrator's gain to 8 and drove LP to 300 If (design notes).
+* Cost: 3 If.
+XMPNB NTB PT VDDA VDDA sg13_hv_pmos w=40u l=5u ng=1 m=1
+XMNTB NTB NTB VSS VSS sg13_hv_nmos w=40u l=10u ng=1 m=1
+XMNPB PTB NTB VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 XMPTB PTB PTB VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1 m=1
-XMPNB NTB PT VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1 m=1
-XMNTB NTB NTB VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 XMCNB NTB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMCPB PTB PDN VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 * ---- O1: 2 If into S1 (two PMOS offset units) ...
@@ -77,19 +80,11 @@ XMHC VH PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * start at VSS, and a rail at VDDA put 1.5 V across those npn (vce bench, design notes).
 XMHL VHC VHC VH VDDA sg13_hv_pmos w=40u l=1u ng=1 m=1
 XMHCC VHC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-* ---- start-up path: the gate lines carry about 12 pF (NT) and 4 pF (PT) of weak-inversion
-* gate, which IREF alone charges in about 200 us (R13). At the power-down release, PD's fall
-* kicks GS1 low through CK1 (an hv NMOS gate, about 0.5 pF;
-* a cap_cmim here left the operating-point search stuck, design notes) and MSU1 injects a few uA into the IREF line; PDN's
-* rise kicks GS2 high and MSU2 pulls PT down. MR1/MR2 (7 MOhm) restore the gates in about 7 us and hold them off firmly (a weaker
-* restore let the operating-point search turn MSU1 on).
-* Overshoot is clamped by the line's own diode. No static current: MR1/MR2 only hold gates.
-XCK1 PD GS1 PD VSS sg13_hv_nmos w=10u l=10u ng=1 m=1
-XMR1 GS1 VSS VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
-XMSU1 IREF GS1 VDDA VDDA sg13_hv_pmos w=4u l=1u ng=1 m=1
-XCK2 PDN GS2 PDN VDDA sg13_hv_pmos w=10u l=10u ng=1 m=1
-XMR2 GS2 VDDA VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 m=1
-XMSU2 PT GS2 VSS VSS sg13_hv_nmos w=2u l=1u ng=1 m=1
+* ---- start-up: with IREF a bench current there is no zero-current state to leave: the
+* IREF line (about 4 pF of weak-inversion gate) charges from IREF alone, then PT, then NTB and
+* PTB in that order (bias_on_us in the wake bench). A gate-capacitor kick at the power-down
+* release was tried and removed: its MOS capacitors sat at 0 V across in power-down and
+* coupled too little to matter (design notes).
 * ---- power-down: IREF clamped below 0.1 V (R6), gate lines cut to their off rail
 XMCIR IREF PD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMCPT PT PDN VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1

@@ -6,7 +6,8 @@
 * S2 adds to in2, like mirror B's x1 + x2). LP = -i(vlp) is the expander's copy of x2.
 * Overload as chk_overload: IIN at 5 If over 1.2-1.4 ms, 0.02 If over 1.4-1.6 ms.
 * The post prints lp_recover_pct (2.6 ms against the mean over 3.0-3.2 ms), lp_shift_pct (that
-* final value against LP before the overload) and x2_latched (1 when it is over 1.5 times it).
+* final value against LP before the overload), x2_latched_pre and x2_latched (x2 held high
+* before the overload or at the end: LP above 3 If or BP below 0.1 If).
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -4,7 +4,8 @@
 * 1.2 ms in 1 us. x2 must follow If down by ten; LP's DC follows If.
 * The post prints lp_recover_pct (LP 3 ms after the step, at 4.2 ms, against the mean over
 * 5.5-5.8 ms: at 10 nA with Q_eff = 5 the ringing decays in about 0.5 ms), lp_shift_pct (that
-* final value against 0.1 times LP at 100 nA, the mean over 1.05-1.2 ms) and x2_latched.
+* final value against 0.1 times LP at 100 nA, the mean over 1.05-1.2 ms), x2_latched_pre (at
+* 100 nA) and x2_latched (at the end): LP above 3 If or BP below 0.1 If.
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -20,6 +20,7 @@ option numdgt=10
 tran 0.5u 3.2m 0 2u
 let ilp = -i(vlp)
 let iin = v(iin)
-wrdata chk.dat ilp iin
+let ibp = -i(vbp)
+wrdata chk.dat ilp ibp iin
 .endc
 .end

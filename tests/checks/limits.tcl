@@ -46,6 +46,7 @@ set LIMITS {
 
     {chk_overload lp_recover_pct       max 1    "arch: overload and recovery; the spec's 1% settling bound, 1 ms after the input returns"}
     {chk_overload lp_shift_pct         max 1    "arch: overload and recovery; the final LP is the one before it (1%)"}
+    {chk_overload x2_latched_pre       eq  0    "rev2-4: x2 not latched high before the overload (LP <= 3 If, BP >= 0.1 If)"}
     {chk_overload x2_latched           eq  0    "rev2-4: x2 must not latch high"}
 
     {chk_qsel_change rise_lp_recover_pct max 1  "arch: QSEL changed while active; the spec's 1% settling bound, 1 ms after the change"}
@@ -58,8 +59,10 @@ set LIMITS {
     {chk_qsel_change fall_lp_dist_pct  max 5    "check: LP disturbance at a QSEL change, 5% (no document gives one; for the lead)"}
 
     {chk_e2_overload lp_recover_pct    max 1    "rev2-4 case 1 (e_2 = +0.3): recovery as chk_overload, 1% 1 ms after the input returns"}
+    {chk_e2_overload x2_latched_pre    eq  0    "rev2-4 case 1: x2 not latched high before the overload (LP <= 3 If, BP >= 0.1 If)"}
     {chk_e2_overload x2_latched        eq  0    "rev2-4 case 1: x2 must not latch high"}
     {chk_e2_retune lp_recover_pct      max 1    "rev2-4 case 1 (e_2 = +0.3): LP within 1% of final 3 ms after a 100 to 10 nA retune"}
+    {chk_e2_retune x2_latched_pre      eq  0    "rev2-4 case 1: x2 not latched high at 100 nA before the retune"}
     {chk_e2_retune x2_latched          eq  0    "rev2-4 case 1: x2 must not latch high"}
 
     {chk_wake_q5_eb ready_clocks       eq  28   "spec: READY 28 clocks after PD_N"}

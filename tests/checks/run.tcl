@@ -74,12 +74,16 @@ if {[file exists tests/checks/known_misses.txt]} {
 # ---- run, at most JOBS at a time
 set queue $benches
 set running 0
-set results [dict create]
+array set OUT {}
+array set STATUS {}
+array set SECS {}
+proc bgerror {msg} { puts stderr "run.tcl: internal error: $msg"; exit 3 }
 proc start_next {} {
     global queue running SIGNOFF CONFIG LOGDIR
     while {$running < $::JOBS && [llength $queue] > 0} {
         set b [lindex $queue 0]
         set queue [lrange $queue 1 end]
+        set OUT($b) ""
         set log [open [file join $LOGDIR $b.log] w]
         set t0 [clock milliseconds]
         set p [open |[list $SIGNOFF sim $CONFIG $b --corner tt 2>@1] r]
@@ -91,10 +95,10 @@ proc start_next {} {
     if {$running == 0} { set ::done 1 }
 }
 proc collect {b p log t0} {
-    global results running
+    global OUT STATUS SECS running
     set data [read $p]
     puts -nonewline $log $data
-    dict append results $b out $data
+    append OUT($b) $data
     if {![eof $p]} { return }
     fconfigure $p -blocking 1
     set status 0
@@ -105,8 +109,8 @@ proc collect {b p log t0} {
     }
     close $log
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
-    dict set results $b status $status
-    dict set results $b secs $secs
+    set STATUS($b) $status
+    set SECS($b) $secs
     puts stderr [format "run.tcl: %s done in %.0f s (exit %s)" $b $secs $status]
     incr running -1
     start_next
@@ -126,8 +130,8 @@ proc judge_one {kind bound v} {
 }
 set kindtext {eq "=" max "<=" min ">="}
 foreach b $benches {
-    set out [dict get $results $b out]
-    set status [dict get $results $b status]
+    set out $OUT($b)
+    set status $STATUS($b)
     set figs [dict create]
     set summary 0
     foreach line [split $out \n] {
@@ -159,7 +163,7 @@ foreach b $benches {
             continue
         }
         set v [dict get $figs $f]
-        if {![string is double -strict $v] || [string is integer -strict $v] == 0 && ![regexp {^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$} $v]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} {
             lappend lines "FAIL $c.$f = $v, not a number ($lim)"
             incr nfail
             continue
@@ -180,7 +184,7 @@ foreach b $benches {
 }
 puts [join $lines \n]
 foreach b $benches {
-    puts [format "time %s %.0f s" $b [dict get $results $b secs]]
+    puts [format "time %s %.0f s" $b $SECS($b)]
 }
 puts "$nmiss listed misses"
 puts "$npass passed, $nfail failed"

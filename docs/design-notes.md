@@ -40,14 +40,22 @@ deck under build/dev/ where said).
    about 0.3 V, which couples through Cgs into the line that all other sinks use. Fix: the
    boost legs have their own lines PTB and NTB (2 If); LP is now 0.26% off at READY.
 8. **The bias lines took 300 us to come up.** Cause: about 12 pF of weak-inversion gate on
-   the IREF line, charged by IREF alone (R13). Fix: a start-up kick at the power-down release
-   (MSU1/MSU2 through gate capacitors); bias_on_us is 144 at tt (wake).
-9. **A cap_cmim kick capacitor stopped the operating point.** Symptom: gmin and source
-   stepping failed once the two kick capacitors were cap_cmim. Fix: hv MOS gate capacitors.
-10. **90 uA in power-down.** Symptom: pd bench, tt: idd_pd_na = 90768. Cause: the MOS kick
-   capacitors were wired as transistors (drain on the kicked gate), which held the start-up
-   devices on. Fix: gate on the kicked node, drain and source on the driving logic line;
-   idd_pd_na = 0.0036 at tt.
+   the IREF line (the boost legs were still on it), charged by IREF alone (R13). A start-up
+   kick at the power-down release (a PMOS into the IREF line, an NMOS on PT, gated through
+   capacitors from PD and PDN) was tried: as cap_cmim the kick capacitors stopped the
+   operating point (gmin and source stepping failed); as MOS gate capacitors wired as
+   transistors they held the start-up devices on and drew 90 uA in power-down (pd, tt:
+   idd_pd_na = 90768); wired as capacitors they sat at 0 V across in power-down and coupled
+   too little to change bias_on_us. It was removed; the boost legs' own lines (note 7) took
+   most of the capacitance off the IREF line. bias_on_us is 257 at tt (wake), over the
+   plan's 150 us: listed in signoff/pending.
+9. **LP ran to 200 to 370 If early in every wake-up.** Symptom: the project checks' wake-up
+   runs (chk_wake_q5, tt: LP 1.24% off at READY, 908% at If = 10 nA); the surge latched x2 high
+   with an emulated e_2 of +0.3. Cause: PTB (fed from the IREF line) came up 150 us before NTB
+   (fed from PT into 5600 um^2 of leg gate), so in BOOST each integrator had eight shift
+   units against one sink unit: a gain of 8. Fix: NTB is fed 2 If from PT and PTB is fed from
+   NTB, so a boosted shift never precedes its boosted sink; LP is 0.009% off at READY at Q = 2
+   and 0.10% at Q = 5 (wake, chk_wake_q5, tt).
 11. **VCE reached 1.4998 V at wake-up.** Symptom: vce, tt. Cause: the integrators' and the
    multiplier's collectors hung from the header rail at VDDA while the cap nodes start at VSS.
    Fix: those collectors hang from VHC, a PMOS diode below the header (0.4 to 0.55 V); vce_max
