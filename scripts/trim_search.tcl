@@ -65,8 +65,9 @@ namespace eval trim {
     variable DECAY_MAX 0.5
     # the least early ringing, as a fraction of the step, that counts as a response
     variable RING_MIN 0.05
-    # a node within this of 0, VDDA or VDDL in session 0 counts as a logic level (volts)
+    # a node within this of 0, VDDA or VDDL counts as a logic level (volts)
     variable RAIL_TOL 0.02
+
 }
 
 proc trim::fail {msg} {
@@ -148,16 +149,21 @@ proc trim::next {runs} {
 
 # ------------------------------------------------------------------ run folder
 #
-# Each evaluation (a "job": code, QSEL) is two steps of the deck's session:
-#   op:       alterparam trim, qsel; reset; op; print all > op_N.txt
-#   analysis: alterparam of each node's nodeset parameter (nodes off the rails) to the op
-#             just found; reset; the
-#             analysis (AC, or AC and transient at QSEL 1) and its wrdata files
-# The second op starts on its own solution, so Newton converges at once. This matters: where
-# Newton, gmin and source stepping fail, ngspice's transient operating point (optran) leaves
-# a state whose AC is wrong (sample 2 at QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the
-# transient; 5.4 from AC after this polish). The step after the analysis checks that no
-# transient operating point ran in it (trim.log), and fails the run otherwise.
+# Each evaluation (a "job": code, QSEL) takes two ngspice sessions on the same sample:
+#   aux_N.sp: a short session of its own (fixture nodesets only) finds the operating point
+#             at that code and QSEL: op; print all > op_N.txt
+#   trim.sp:  the one long session: alterparam of every node's nodeset parameter to op_N.txt
+#             and of trim, qsel; reset; the analysis (AC, or AC and the transient at QSEL 1)
+# The measuring session's op starts on its own solution, so Newton converges at once, whatever
+# the short session needed. This matters: where Newton, gmin and source stepping fail,
+# ngspice's transient operating point (optran) leaves a state whose AC is wrong (sample 2 at
+# QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the transient, 5.4 from AC after this
+# polish); and nodesets carried from one code to the next pin the logic levels to the old
+# code, where every op method then failed (samples 6, 11, 13, 14, 20), while logic nodes left
+# free made the polished op fail (13 of 30 samples). The step after each analysis checks that
+# no transient operating point ran in the measuring session (trim.log), else the run fails.
+# A seed draws the same sample in every session (op of a short session and of the long one at
+# code 0: equal within 0.4 uV), and every measured figure comes from the long session.
 
 proc trim::read_lines {file} {
     set fh [open $file r]
@@ -198,8 +204,8 @@ proc trim::op_values {file} {
     return $out
 }
 
-# Times ngspice started a transient operating point so far (its notes go to stderr,
-# unbuffered, so trim.log holds them all when a step runs).
+# Times ngspice started a transient operating point so far in the long session (its notes go
+# to stderr, unbuffered, so trim.log holds them all when a step runs).
 proc trim::optran_count {} {
     set n 0
     foreach line [read_lines trim.log] {
@@ -223,8 +229,42 @@ proc trim::save_state {s} {
     write_file state.txt $s
 }
 
-# Step K of the deck's session: finishes the step of the current job, or starts the next
-# job, and writes stepK.ctl (ngspice commands; none once the final job is measured).
+# The short session of job n: the operating point at code and qsel into op_n.txt. First with
+# the fixture's nodesets alone; where every op method fails there (3 of 30 samples at QSEL 1),
+# again with nodesets at the last job's node voltages off the rails (the logic levels, which
+# change with the code, left free), then at all of them.
+proc trim::aux_op {body n code qsel {prev ""}} {
+    global env
+    variable RAIL_TOL
+    set tries [list none]
+    if {$prev ne ""} { lappend tries analog all }
+    foreach try $tries {
+        set ns {}
+        if {$try ne "none"} {
+            dict for {name v} [op_values $prev] {
+                set rail 0
+                foreach r [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)] {
+                    if {abs($v - $r) < $RAIL_TOL} { set rail 1 }
+                }
+                if {$try eq "all" || !$rail} { lappend ns ".nodeset v($name)=$v" }
+            }
+        }
+        set tag aux_${n}_$try
+        write_file $tag.sp [join [concat $body $ns [control_head] [list \
+            "alterparam trim=$code" "alterparam qsel=$qsel" "reset" "op" \
+            "print all > op_$n.txt" ".endc" ".end"]] \n]\n
+        file delete op_$n.txt
+        if {![catch {exec ngspice -b $tag.sp >& $tag.log}] && [file exists op_$n.txt]
+            && ![catch {op_values op_$n.txt} vals]} {
+            return $vals
+        }
+    }
+    fail "job $n (code $code, QSEL $qsel): no operating point in the short sessions\
+          ([join $tries {, }]); see aux_${n}_*.log"
+}
+
+# Step K of the long session: checks and measures the job just analysed, then starts the
+# next one (its short session, then stepK.ctl for the long one), or writes an empty stepK.ctl.
 proc trim::step {k} {
     variable AC_Q2
     variable AC_Q5
@@ -233,27 +273,7 @@ proc trim::step {k} {
     set out step$k.ctl
     set job [dict get $s job]
     if {$job ne ""} {
-        lassign $job n code qsel phase count
-        if {$phase eq "op"} {
-            set lines [list "echo trim step $k: job $n, code $code, QSEL $qsel: the analysis"]
-            set idx [dict get $s nodes]
-            set vals [op_values op_$n.txt]
-            foreach name $idx i [lsearch -all $idx *] {
-                if {![dict exists $vals $name]} { fail "op_$n.txt has no node $name" }
-                lappend lines "alterparam ns$i=[dict get $vals $name]"
-            }
-            lappend lines "reset"
-            if {$qsel == 0} {
-                lappend lines $AC_Q2 "let ibp = mag(i(vbp))" "wrdata ac_$n.dat ibp"
-            } else {
-                lappend lines $AC_Q5 "let ibp = mag(i(vbp))" "wrdata ac_q5.dat ibp" \
-                    $TRAN "let ibp = -i(vbp)" "wrdata tran_q5.dat ibp"
-            }
-            dict set s job [list $n $code $qsel analysis [optran_count]]
-            save_state $s
-            write_file $out [ctl $lines]
-            return
-        }
+        lassign $job n code qsel count
         if {[optran_count] != $count} {
             fail "job $n (code $code, QSEL $qsel): the op on its own solution did not converge\
                   (ngspice fell back on a transient operating point)"
@@ -275,13 +295,30 @@ proc trim::step {k} {
     lassign [next $pairs] move code
     set qsel [expr {$move eq "run" ? 0 : 1}]
     set n [expr {[dict get $s jobs] + 1}]
+    if {$n == 1 && [file exists op_1.txt]} {
+        set vals [op_values op_1.txt]
+    } else {
+        set vals [aux_op [dict get $s body] $n $code $qsel op_[expr {$n - 1}].txt]
+    }
+    set lines [list "echo trim step $k: job $n, code $code, QSEL $qsel"]
+    set i 0
+    foreach name [dict get $s nodes] {
+        if {![dict exists $vals $name]} { fail "op_$n.txt has no node $name" }
+        lappend lines "alterparam ns$i=[dict get $vals $name]"
+        incr i
+    }
+    lappend lines "alterparam trim=$code" "alterparam qsel=$qsel" "reset"
+    if {$qsel == 0} {
+        lappend lines $AC_Q2 "let ibp = mag(i(vbp))" "wrdata ac_$n.dat ibp"
+    } else {
+        lappend lines $AC_Q5 "let ibp = mag(i(vbp))" "wrdata ac_q5.dat ibp" \
+            $TRAN "let ibp = -i(vbp)" "wrdata tran_q5.dat ibp"
+        dict set s final $code
+    }
     dict set s jobs $n
-    dict set s job [list $n $code $qsel op 0]
-    if {$qsel} { dict set s final $code }
+    dict set s job [list $n $code $qsel [optran_count]]
     save_state $s
-    write_file $out [ctl [list \
-        "echo trim step $k: job $n, code $code, QSEL $qsel: the operating point" \
-        "alterparam trim=$code" "alterparam qsel=$qsel" "reset" "op" "print all > op_$n.txt"]]
+    write_file $out [ctl $lines]
 }
 
 # ------------------------------------------------------------------ the decks
@@ -318,7 +355,6 @@ proc trim::main {} {
     variable LATE
     variable DECAY_MAX
     variable RING_MIN
-    variable RAIL_TOL
     foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC SIGNOFF_TEMP} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set" }
     }
@@ -328,46 +364,30 @@ proc trim::main {} {
     set script [file normalize [info script]]
     set root [file dirname [file dirname $script]]
     set dir [file normalize $env(SIGNOFF_DIR)]
-    set body [list $root [file normalize $env(SIGNOFF_HEADER)] \
-        [file normalize $env(SIGNOFF_NETLIST)] $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)]
+    set body [body "mismatch: trim search of one sample" $root \
+        [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
+        $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)]
     cd $dir
-    foreach f [glob -nocomplain ac_*.dat op_*.txt step*.ctl tran_q5.dat state.txt nodeset.inc \
-                   op0.sp op0.log op0.txt trim.sp trim.log] {
+    foreach f [glob -nocomplain ac_*.dat op_*.txt aux_*.sp aux_*.log step*.ctl tran_q5.dat \
+                   state.txt nodeset.inc trim.sp trim.log] {
         file delete $f
     }
 
-    # Session 0: the circuit's node names, and their voltages at code 0, QSEL 0, for guesses.
-    write_file op0.sp [join [concat [trim::body "mismatch: node list" {*}$body] [control_head] \
-        [list "op" "print all > op0.txt" ".endc" ".end"]] \n]\n
-    if {[catch {exec ngspice -b op0.sp >& op0.log} msg opts]} {
-        fail "ngspice failed on op0.sp ([dict get $opts -errorcode]); see $dir/op0.log"
-    }
-    # Nodes at a rail (logic levels, switched-off legs) get no nodeset parameter: their level
-    # changes with the code and QSEL, and a nodeset carried from the last job pins them to the
-    # old one (samples 6, 11, 13, 14 and 20 then failed every operating-point method); the
-    # fixture's own nodesets, written from the code, stay in force for them.
-    set vals [op_values op0.txt]
-    set nodes {}
-    dict for {name v} $vals {
-        set rail 0
-        foreach r [list 0 $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)] {
-            if {abs($v - $r) < $RAIL_TOL} { set rail 1 }
-        }
-        if {!$rail} { lappend nodes $name }
-    }
+    # Job 1's short session: the circuit's node names and their voltages at code 0, QSEL 0.
+    set vals [aux_op $body 1 0 0]
+    set nodes [dict keys $vals]
     set lines {}
     set i 0
     foreach name $nodes {
         lappend lines ".param ns$i=[dict get $vals $name]" ".nodeset v($name)=\{ns$i\}"
         incr i
     }
-    write_file nodeset.inc "* the nodeset of each node off the rails as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
-    save_state [dict create nodes $nodes runs {} job "" jobs 0 done 0 final ""]
+    write_file nodeset.inc "* each node's nodeset as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
+    save_state [dict create body $body nodes $nodes runs {} job "" jobs 0 done 0 final ""]
 
-    # Session 1: the search and the QSEL 1 runs, all in one ngspice session.
-    set lines [concat [trim::body "mismatch: trim search of one sample" {*}$body] \
-        [list ".include $dir/nodeset.inc"] [control_head]]
-    for {set k 1} {$k <= 10} {incr k} {
+    # The long session: every measured analysis of the sample.
+    set lines [concat $body [list ".include $dir/nodeset.inc"] [control_head]]
+    for {set k 1} {$k <= 6} {incr k} {
         lappend lines "shell tclsh $script step $k" "source step$k.ctl"
     }
     lappend lines "echo trim deck finished" ".endc" ".end"
@@ -383,7 +403,7 @@ proc trim::main {} {
     if {[llength $bad]} { fail "ngspice: [join [lrange $bad 0 4] {; }] (see $dir/trim.log)" }
     if {[lsearch -exact $log "trim deck finished"] < 0} { fail "the deck did not finish; see $dir/trim.log" }
     set s [load_state]
-    if {![dict get $s done]} { fail "the search did not reach its QSEL 1 runs in 10 steps" }
+    if {![dict get $s done]} { fail "the search did not reach its QSEL 1 runs in 6 steps" }
     set code [dict get $s final]
     set runs [dict get $s runs]
     set pairs {}

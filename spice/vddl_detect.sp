@@ -78,4 +78,10 @@ XMNR2 POR_N VAB VSS  VSS  sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 * VDDL to 0 V in normal use.
 XMBL  VDDL VSS  VSS  VSS  sg13_hv_nmos w=0.3u l=1u ng=1 m=1
 
+* WIRE-LOAD estimates (marked as such; they go when the block is drawn): EN and ENB run to
+* the seven level shifters. Without any load the Schmitt trigger's regenerative edge at the
+* trip left ngspice's step at 1e-18 s (chk_supply_order, design notes).
+CWX X VSS 10f
+CWE EN VSS 20f
+CWEB ENB VSS 20f
 .ends vddl_detect
