@@ -79,3 +79,12 @@ From the block work on level_shifter and vddl_detect (tests/blocks):
    input PMOS is long (10 um); worst VDDA current 0.17 nA (ff, 70 C, VDDL 1.14 V).
 16. **POR_N released early when VDDA comes up last** (at VDDA = 0.59 V). Fix (partial): a skewed
    VDDL-side inverter releases it at 0.65 to 0.79 V; a VDDA-level detector would close it.
+17. **The Schmitt trigger's edge stalled the transient.** Symptom: "Timestep too small" on
+   the IIN log diode when VDDL crossed the detector's trip (chk_supply_order, tt, t = 1.023 ms).
+   Cause: with no load on X, EN and ENB the regenerative edge had no time constant. Fix:
+   wire-load estimates on those nets (10 fF, 20 fF, 20 fF), marked as such.
+18. **A current limit on the x2 copy into in2 (second review, case 1) collapsed Q.** Tried: an
+   NMOS on the IREF line (W/L = 8) in series with the x2 copy into mirror B, meant to pass at
+   most 4 If. Symptom: Q 0.91 (ac, tt). Cause: with its gate at VGS(If) the device's source,
+   the copy's collector, sat near 60 mV and saturated the npn. Removed; case 1 stays open
+   (signoff/pending): a limit needs a gate line of its own, about 0.4 V above the IREF line.
