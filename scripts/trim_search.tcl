@@ -5,18 +5,18 @@
 #                                           SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set
 #   tclsh scripts/trim_search.tcl step K    run by the deck's own ngspice session (in SIGNOFF_DIR)
 #
-# The driver runs two ngspice sessions (`ngspice -b`) in $SIGNOFF_DIR, both from decks that
-# include $SIGNOFF_HEADER (models with their mismatch libraries, .option seed, .temp, vdd),
-# $SIGNOFF_NETLIST (the leaf cells), then the levels above the cells (spice/biquad_core.sp,
-# spice/minilog_analog.sp) and bench/fixture_analog.inc by absolute paths. ngspice resolves a
-# nested relative .include from the folder of the file that holds it, and keeps the first
-# definition of a subcircuit ("redefinition of .subckt ..., ignored"), so the cells of
-# $SIGNOFF_NETLIST are the ones simulated (a copy of cells.spice with 81.6 um caps gave f0 =
-# 18.9 kHz). op0.sp only lists the circuit's nodes and their voltages at code 0; trim.sp gives
-# each node a nodeset parameter (nodeset.inc) and runs the whole search in ONE session: every
-# code and QSEL is an alterparam/reset there, which keeps the sample's mismatch draw (seed 2,
-# code 0 again after code 3: the same op to 10 digits). Between analyses the deck calls this
-# script (`shell ... step K`) and `source`s the ngspice script it writes (stepK.ctl); the
+# The driver runs ngspice (`ngspice -b`) in $SIGNOFF_DIR on decks that include $SIGNOFF_HEADER
+# (models with their mismatch libraries, .option seed, .temp, vdd), $SIGNOFF_NETLIST (the leaf
+# cells), then the levels above the cells (spice/biquad_core.sp, spice/minilog_analog.sp) and
+# bench/fixture_analog.inc by absolute paths. ngspice resolves a nested relative .include from
+# the folder of the file that holds it, and keeps the first definition of a subcircuit
+# ("redefinition of .subckt ..., ignored"), so the cells of $SIGNOFF_NETLIST are the ones
+# simulated (a copy of cells.spice with 81.6 um caps gave f0 = 18.9 kHz). Every measured
+# analysis of the sample runs in ONE long session, trim.sp: each code and QSEL is an
+# alterparam/reset there, which keeps the sample's mismatch draw (seed 2, code 0 again after
+# code 3: the same op to 10 digits). Short sessions (aux_N_*.sp) only find the operating point
+# that starts each analysis (see "run folder" below). Between analyses the long session calls
+# this script (`shell ... step K`) and `source`s the ngspice script it writes (stepK.ctl); the
 # search's state is state.txt.
 #
 # The search (architecture.md, Budgets; design-review.md R9, R11). The damping 1/Q is linear in
@@ -30,7 +30,7 @@
 # search costs at most three AC runs at QSEL 0. With that code at QSEL 1: an AC run gives
 # bp_q5_trimmed, and a 2 ms transient with a step of 0.1 If on IIN at 0.1 ms gives the decay
 # of the band-pass ringing: q5_decay_ratio = half peak-to-peak of IBP 1.6 to 2.0 ms over that
-# of 0.2 to 0.6 ms (6e-5 and 4e-4 at Q = 4.3 and 5.4, samples 1 and 2; exp(-pi f0 1.4 ms / Q)
+# of 0.2 to 0.6 ms (4e-5 to 1.2e-3 over the 30 samples, Q5 3.9 to 6.5; exp(-pi f0 1.4 ms / Q)
 # = 0.12 at Q = 20; 1 or more when it oscillates); q5_stable = 1 when it is below DECAY_MAX.
 #
 # Prints: bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed, q5_stable, q5_decay_ratio,
@@ -67,7 +67,6 @@ namespace eval trim {
     variable RING_MIN 0.05
     # a node within this of 0, VDDA or VDDL counts as a logic level (volts)
     variable RAIL_TOL 0.02
-
 }
 
 proc trim::fail {msg} {
@@ -128,7 +127,9 @@ proc trim::next {runs} {
     if {$n == 0} { return [list run 0] }
     foreach r $runs {
         lassign $r c q
-        if {![string is double -strict $q] || !($q > 0)} { fail "next: Q $q at code $c is not positive" }
+        if {![string is double -strict $q] || !($q > 0)} {
+            fail "next: Q $q at code $c is not positive"
+        }
     }
     lassign [lindex $runs 0] c0 q0
     if {$c0 != 0} { fail "next: the first run is at code $c0, not 0" }
@@ -149,19 +150,20 @@ proc trim::next {runs} {
 
 # ------------------------------------------------------------------ run folder
 #
-# Each evaluation (a "job": code, QSEL) takes two ngspice sessions on the same sample:
-#   aux_N.sp: a short session of its own (fixture nodesets only) finds the operating point
-#             at that code and QSEL: op; print all > op_N.txt
-#   trim.sp:  the one long session: alterparam of every node's nodeset parameter to op_N.txt
-#             and of trim, qsel; reset; the analysis (AC, or AC and the transient at QSEL 1)
-# The measuring session's op starts on its own solution, so Newton converges at once, whatever
-# the short session needed. This matters: where Newton, gmin and source stepping fail,
-# ngspice's transient operating point (optran) leaves a state whose AC is wrong (sample 2 at
-# QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the transient, 5.4 from AC after this
-# polish); and nodesets carried from one code to the next pin the logic levels to the old
-# code, where every op method then failed (samples 6, 11, 13, 14, 20), while logic nodes left
+# Each evaluation (a "job": code, QSEL) takes two kinds of ngspice session on the same sample:
+#   aux_N_*.sp  short sessions of their own find the operating point at that code and QSEL
+#               (op; print all > op_N.txt), with the fixture's nodesets first (trim::aux_op)
+#   trim.sp     the one long session: alterparam of every node's nodeset parameter to
+#               op_N.txt and of trim and qsel; reset; the analysis (AC, or AC and the
+#               transient at QSEL 1)
+# The long session's op starts on its own solution, so Newton converges at once, whatever the
+# short session needed. This matters: where Newton, gmin and source stepping fail, ngspice's
+# transient operating point (optran) leaves a state whose AC is wrong (sample 2 of an earlier
+# circuit at QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the transient, 5.4 from AC after
+# this polish); nodesets carried from one code to the next pin the logic levels to the old
+# code, where every op method then failed (samples 6, 11, 13, 14, 20); and logic nodes left
 # free made the polished op fail (13 of 30 samples). The step after each analysis checks that
-# no transient operating point ran in the measuring session (trim.log), else the run fails.
+# no transient operating point ran in the long session (trim.log), else the run fails.
 # A seed draws the same sample in every session (op of a short session and of the long one at
 # code 0: equal within 0.4 uV), and every measured figure comes from the long session.
 
@@ -355,7 +357,8 @@ proc trim::main {} {
     variable LATE
     variable DECAY_MAX
     variable RING_MIN
-    foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC SIGNOFF_TEMP} {
+    foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_LOGIC
+               SIGNOFF_TEMP} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set" }
     }
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -382,7 +385,8 @@ proc trim::main {} {
         lappend lines ".param ns$i=[dict get $vals $name]" ".nodeset v($name)=\{ns$i\}"
         incr i
     }
-    write_file nodeset.inc "* each node's nodeset as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
+    write_file nodeset.inc \
+        "* each node's nodeset as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
     save_state [dict create body $body nodes $nodes runs {} job "" jobs 0 done 0 final ""]
 
     # The long session: every measured analysis of the sample.
@@ -398,10 +402,14 @@ proc trim::main {} {
     set log [read_lines trim.log]
     set bad {}
     foreach line $log {
-        if {[regexp {^(Error|ERROR)\b|aborted|^trim step [0-9]+ failed} $line]} { lappend bad $line }
+        if {[regexp {^(Error|ERROR)\b|aborted|^trim step [0-9]+ failed} $line]} {
+            lappend bad $line
+        }
     }
     if {[llength $bad]} { fail "ngspice: [join [lrange $bad 0 4] {; }] (see $dir/trim.log)" }
-    if {[lsearch -exact $log "trim deck finished"] < 0} { fail "the deck did not finish; see $dir/trim.log" }
+    if {[lsearch -exact $log "trim deck finished"] < 0} {
+        fail "the deck did not finish; see $dir/trim.log"
+    }
     set s [load_state]
     if {![dict get $s done]} { fail "the search did not reach its QSEL 1 runs in 6 steps" }
     set code [dict get $s final]

@@ -106,7 +106,9 @@ foreach s {0.02 0.03 0.04 0.05 0.07} {
             set q [model_q $e $s $c]
             if {$ideal >= -8.5 && $ideal <= 7.5} {
                 set derr [expr {abs(1.0 / $q - 0.5)}]
-                if {($q < 1.9 || $q > 2.1) && $derr > $s / 2 + 1e-9} { set verdict "kept code $c, Q [format %.4f $q]" }
+                if {($q < 1.9 || $q > 2.1) && $derr > $s / 2 + 1e-9} {
+                    set verdict "kept code $c, Q [format %.4f $q]"
+                }
             } elseif {$c != ($ideal < 0 ? -8 : 7)} {
                 set verdict "ideal code [format %.2f $ideal] off the range, kept $c"
             }
