@@ -161,7 +161,6 @@ proc verdict {ok key text} {
             puts "PASS $key: $text"
         }
     } elseif {$listed} {
-        incr pass
         incr nmiss
         set why [expr {[dict exists $known $key] ? [dict get $known $key] : [dict get $known $short]}]
         puts "MISS $key: $text; known: $why"
@@ -276,6 +275,6 @@ if {![llength $only] || "vce_pairs" in $only} {
     }
 }
 
-if {$nmiss} { puts "$nmiss known misses (listed in $misses_file, counted as passed)" }
+puts "$nmiss listed misses (in $misses_file; counted in neither passed nor failed)"
 puts "$pass passed, $fail failed"
 exit [expr {$fail > 0}]
