@@ -3,15 +3,18 @@
 * Lines (gate voltages): NT = IREF (the NMOS diode at the pin) and PT (a PMOS diode fed
 * If from NT). BOOST does not touch the lines: the tau-setting pairs carry switched legs.
 * Units in weak inversion: NMOS W/L = 2 (20u/10u), PMOS W/L = 4 (20u/5u); a leg of f If
-* has W/L = f times the unit's, with W L >= 100 um^2 (Vth sigma <= 0.7 mV NMOS, 0.45 mV PMOS).
-*   b = Idc1/If = 0.5 + 0.3 QSEL + 0.04 QTRIM (two's complement -8..7)
-*     = 0.18 + 0.32 !T3 + 0.16 T2 + 0.08 T1 + 0.04 T0 + 0.3 Q
-*   O1 = (2 - 1.5 b) If into S1, O2 = 1.5 If out of S2, O3 = 1.5 If out of IHP (R1)
+* has W/L = f times the unit's, with W L >= 100 um^2 (Vth sigma <= 0.7 mV NMOS, 0.45 mV PMOS);
+* each leg's W (PMOS) or L (NMOS) was then set from its simulated current at tt (within 1%).
+*   b = Idc1/If = 0.479 + 0.3 QSEL + 0.04 QTRIM (two's complement -8..7)
+*     = 0.159 + 0.32 !T3 + 0.16 T2 + 0.08 T1 + 0.04 T0 + 0.3 Q
+* The base leg is 0.159 If, not 0.18: it takes up the loop's parasitic damping of about -0.02
+* (loop-node phase, base currents), which centres Q on 2.0 and 5.0 at tt (design notes).
+*   O1 = (2 - 1.5 b) If into S1 (its b part from legs switched by the same bits), O2 = 1.5 If out of S2, O3 = 1.5 If out of IHP (R1)
 * Logic inputs are 1.5 V levels: PDN (1 = active) and PD, Q/QB, T0..T3 and complements.
 .subckt bias IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB T0 T0B T1 T1B T2 T2B T3 T3B VDDA VSS
 * ---- reference: diode-connected NMOS unit at the IREF pin (bench source, never VDDA).
-* The pin is the NMOS gate line of every sink (NT in the other blocks) (tau and offsets alike), so all sinks
-* come up together with IREF.
+* The pin is the NMOS gate line of every sink, tau and offsets alike (NT in the other
+* blocks), so all sinks come up together with IREF.
 XMREF IREF IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 * ---- PMOS line PT: If from an NMOS unit into a PMOS diode unit
 XMNPT PT IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
@@ -46,7 +49,7 @@ XSO1Q S1 Q O1Q VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- O2, O3: 1.5 If sinks (NMOS W/L = 3, 300 um^2)
 XMO2 S2 IREF VSS VSS sg13_hv_nmos w=30u l=10u ng=1 m=1
 XMO3 IHP IREF VSS VSS sg13_hv_nmos w=30u l=10u ng=1 m=1
-* ---- Idc1 = b If into the multiplier's B: PMOS tau legs (fractions 0.18 .32 .16 .08 .04 .3)
+* ---- Idc1 = b If into the multiplier's B: PMOS legs on PT (fractions 0.159 .32 .16 .08 .04 .3)
 XMBA B PT VDDA VDDA sg13_hv_pmos w=8.37u l=12.5u ng=1 m=1
 XMBB BB PT VDDA VDDA sg13_hv_pmos w=13.35u l=10u ng=1 m=1
 XSBB B T3 BB VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1

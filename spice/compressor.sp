@@ -5,11 +5,14 @@
 * so QU carries in alone. A mismatch of the two only moves the DC of in, never the
 * transfer function (the cell is linear in the currents).
 * PT, NT: bias gate lines (If); PTB, NTB: the BOOST legs' own copies of them, so that the
-* legs' switching kicks no line that a running device uses (design notes). BST/BSTB (1.5 V): BOOST adds 7 If to the shift and to the
-* cancelling sink together through matched switched legs, so the pair stays in ratio at
-* the edge (a boost by the gate lines moved PT and NT at different speeds, design notes).
+* legs' switching kicks no line that a running device uses (design notes).
+* BST/BSTB (1.5 V): BOOST adds 7 If to the shift and to the cancelling sink together through
+* switched legs, so the pair stays in ratio at the edge (a boost by the gate lines moved PT
+* and NT at different speeds, design notes).
 * PD: 1.5 V, high = power down.
 * Headroom: V(T) = 2 VBE(k = 4) = 1.07 V at tt, about 1.2 V at ss_cold; MSH needs 0.1 V.
+* Every npn13G2 unit has selft=0: its self-heating here is under 1 mK (below 0.3 uA, 1 V),
+* and with it on the operating-point search ran away (design notes).
 .subckt compressor S T PT NT PTB NTB BST BSTB PD VDDA VSS
 * log diode of in, k = 4 units
 XQU1 S S VSS VSS npn13G2 Nx=1 selft=0

@@ -10,6 +10,8 @@
 * gate node near 40 fF: loop-node ratio (C/20 pF)(If/I) about 0.001 (R2).
 * Their sources hang from the header rail VH (clamped to VSS in power-down), their wells on
 * VDDA, and MA/MB are clamped to VSS in power-down, so no npn sees VDDA across C-E (R5).
+* Every npn13G2 unit has selft=0: its self-heating here is under 1 mK (below 0.3 uA, 1 V),
+* and with it on the operating-point search ran away (design notes).
 .subckt expander K1 K2 S1 S2 MA IBP ILP IHP VH VDDA PD VSS
 * x1 copy into mirror B
 XQ1B1 MB K1 VSS VSS npn13G2 Nx=1 selft=0

@@ -3,6 +3,8 @@
 * pin's 2 pF, about 95 kHz at 32.5 nA) stays outside the two-integrator loop (R2).
 * U: the copy sinks u from mirror A's diode node. PD (1.5 V, high = down) clamps the pin (R6).
 * Units: npn13G2 Nx = 1, k = 4 each (area sigma 10%/sqrt(4) = 5% per device).
+* Every npn13G2 unit has selft=0: its self-heating here is under 1 mK (below 0.3 uA, 1 V),
+* and with it on the operating-point search ran away (design notes).
 .subckt input_stage IIN U PD VSS
 * log diode: VBE(u), k = 4 units
 XQD1 IIN IIN VSS VSS npn13G2 Nx=1 selft=0

@@ -3,7 +3,10 @@
 * QI's emitter charges the 20 pF cap by If in/x (its base sits at V(T) from the compressor),
 * the NMOS tau sink discharges it by If. f0 = If/(2 pi C n VT) = 9.82 kHz at 32.5 nA, 27 C.
 * BST (1.5 V): BOOST, tau / 8 during wake-up clocks 1 to 20 (R7).
-* VH: collector rail from the power-down header (clamped to VSS in power-down, R5).
+* VH: collector rail, VHC from the bias block: a PMOS diode below the power-down header,
+* clamped to VSS in power-down (R5).
+* Every npn13G2 unit has selft=0: its self-heating here is under 1 mK (below 0.3 uA, 1 V),
+* and with it on the operating-point search ran away (design notes).
 .subckt lossy_integrator T K VH NT NTB BST PD VSS
 * charging transistor, k = 4 units (matches the compressor's k = 4 diodes in the loop)
 XQI1 VH T K VSS npn13G2 Nx=1 selft=0

@@ -4,9 +4,9 @@ A hard macro for an IHP SG13G2 sensor-interface chip: a current-mode, Class A, l
 universal biquad in the Kerwin-Huelsman-Newcomb structure. Two state-space log-domain lossy
 integrators (npn13G2 translinear loops on 20 pF cap_cmim capacitors) with their loss cancelled by
 translinear feedback give low-pass, band-pass and high-pass output currents with
-f0 = If / (2 pi C n VT), about 9.5 kHz from a 32.5 nA PTAT reference, Q = 2 or 5 (QSEL) and a
-4-bit damping trim (QTRIM). It draws about 0.8 uA from 1.5 V when active and under 1 nA when
-powered down. A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
+f0 = If / (2 pi C n VT), 8.7 to 10.5 kHz over the corners (Results) from a 32.5 nA PTAT reference, Q = 2 or 5 (QSEL) and a
+4-bit damping trim (QTRIM). It draws 0.81 uA from 1.5 V when active and 0.62 nA at most when
+powered down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
 32.768 kHz clock.
 
 This is the first cut: every block in transistors (schematic level), the sequencer, a bench
@@ -38,7 +38,27 @@ HP = p^2 LP with p = s tau.
 
 ## Results
 
-RESULTS_TABLE
+From `signoff run signoff/minilog_biquad.toml` in CI's run of `.ci/run` on a clean clone of
+commit 9d25c66 (2026-12-25), copied from the run's spec/table.md. Every row is judged at tt,
+ss_cold and ff_hot (the mismatch row: 30 fixed-seed samples at tt, each trimmed by the trim
+search) on the schematic: no layout is drawn yet. "Worst" is the value nearest its limit.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 2: 10 kHz within 15% | at least 8500, at most 11500 | 8690 | Hz | ss_cold | 8690 | 10545 | met on the schematic |
+| f0 at If = 100 nA over f0 at If = 10 nA | at least 9, at most 11 | 9.8618 |  | ss_cold | 9.8618 | 9.9032 | met on the schematic |
+| Band-pass Q set to 2 | at least 1.7, at most 2.3 | 2.2127 |  | ff_hot | 1.8417 | 2.2127 | met on the schematic |
+| Band-pass Q set to 2, fixed-seed mismatch run at typical, every sample | at least 1.7, at most 2.3 | 2.0936 |  | tt sample 21 | 1.9066 | 2.0936 | met on the schematic |
+| Low-pass THD at 1 kHz, sinusoid of 0.5 If on DC If | at most 1 | 0.35906 | % | ss_cold | 0.3431 | 0.35906 | met on the schematic |
+| Active current from the 1.5 V supply, bench currents excluded | at most 2 | 0.81114 | uA | tt | 0.81114 | 0.81114 | met on the schematic |
+| Power-down current from the 1.5 V supply | at most 50 | 0.62248 | nA | ff_hot | 0.45611 | 0.62248 | met on the schematic |
+| Ready rises 28 clocks after power-down is released (transistors with the logic) | at least 28, at most 28 | 28 | clocks | tt | 28 | 28 | met on the schematic |
+| Low-pass output within 1% of its final value when ready rises | at most 1 | 0.13179 | % | ff_hot | 0.0092422 | 0.13179 | met on the schematic |
+| The behavioural model's f0 against the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
+| Largest collector-emitter voltage of any npn13G2, active and powered down | at most 1.5 | 1.486 | V | ff_hot | 1.1643 | 1.486 | met on the schematic |
+| Band-pass dynamic range from .noise (stretch) | at least 45 | 40.487 | dB | tt | 40.487 | 40.487 | missed on the schematic (stretch) |
+| Band-pass Q set to 5, within 20% (stretch) | at least 4, at most 6 | 6.9879 |  | ff_hot | 3.987 | 6.9879 | missed on the schematic (stretch) |
+| wake_seq's Icarus testbench: failed cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Use
 
