@@ -14,6 +14,7 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source tests/checks/limits.tcl
+source scripts/child.tcl
 set CONFIG signoff/minilog_biquad.toml
 set SIGNOFF [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 set LOGDIR build/checks
@@ -100,13 +101,7 @@ proc collect {b p log t0} {
     puts -nonewline $log $data
     append OUT($b) $data
     if {![eof $p]} { return }
-    fconfigure $p -blocking 1
-    set status 0
-    if {[catch {close $p} err opts]} {
-        set status 1
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] }
-    }
+    set status [child_close $p]
     close $log
     set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
     set STATUS($b) $status

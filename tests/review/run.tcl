@@ -12,6 +12,7 @@
 #     -judge   judge the logs of the last runs (build/review/*.log) without running anything
 set root [file normalize [file join [file dirname [file normalize [info script]]] .. ..]]
 cd $root
+source [file join $root scripts child.tcl]
 set config signoff/minilog_biquad.toml
 set logdir build/review
 set misses_file tests/review/known_misses.txt
@@ -91,13 +92,7 @@ proc collect {r fh} {
     lassign $r b c
     append ::out($b,$c) [read $fh]
     if {![eof $fh]} { return }
-    fconfigure $fh -blocking 1
-    set status 0
-    if {[catch {close $fh} err opts]} {
-        set status 1
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} { set status [lindex $ec 2] }
-    }
+    set status [child_close $fh]
     set secs [expr {([clock milliseconds] - $::t0($b,$c)) / 1000.0}]
     # the sim folder holds one corner at a time: keep the post's output of this run
     set post [file join build signoff minilog_biquad.sim.$b spec $b $c post.log]
