@@ -37,7 +37,7 @@ XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int qt3 qt2 qt1 qt0 por_n 
 * stepping can fail at ss_cold and leave ngspice's transient fallback in a dead state.
 .nodeset v(iref)=0.473 v(xdut.pt)=0.927 v(xdut.ptb)=0.927 v(xdut.ntb)=0.473 v(xdut.vh)=1.5 v(xdut.vhc)=1.0
 .nodeset v(xdut.k1)=0.548 v(xdut.k2)=0.548 v(xdut.s1)=0.545 v(xdut.s2)=0.545
-.nodeset v(xdut.t1)=1.09 v(xdut.t2)=1.09 v(xdut.b)=1.05 v(xdut.xcore.xm.n)=0.51
+.nodeset v(xdut.xcore.t1)=1.09 v(xdut.xcore.t2)=1.09 v(xdut.b)=1.05 v(xdut.xcore.n)=0.51
 .nodeset v(xdut.u)=0.83 v(xdut.xex.mb)=0.81 v(iin)=0.53
 .nodeset v(xdut.pdn)={vdd*pdn} v(xdut.pd)={vdd*(1-pdn)} v(xdut.en)={vdd} v(xdut.enb)=0
 * Guesses for the control logic's inner nodes (level shifters, VDDL detector): their

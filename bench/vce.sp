@@ -28,12 +28,12 @@ let vce_iin = v(iin)
 let vce_u = v(xdut.xa.u)
 let vce_s1 = v(xdut.xa.s1)
 let vce_s2 = v(xdut.xa.s2)
-let vce_t1 = v(xdut.xa.t1)-v(xdut.xa.s1)
-let vce_t2 = v(xdut.xa.t2)-v(xdut.xa.s2)
+let vce_t1 = v(xdut.xa.xcore.t1)-v(xdut.xa.s1)
+let vce_t2 = v(xdut.xa.xcore.t2)-v(xdut.xa.s2)
 let vce_i1 = v(xdut.xa.vhc)-v(xdut.xa.k1)
 let vce_i2 = v(xdut.xa.vhc)-v(xdut.xa.k2)
 let vce_qb = v(xdut.xa.b)-v(xdut.xa.k1)
-let vce_qc = v(xdut.xa.vhc)-v(xdut.xa.xcore.xm.n)
+let vce_qc = v(xdut.xa.vhc)-v(xdut.xa.xcore.n)
 let vce_mb = v(xdut.xa.xex.mb)
 let vce_bp = v(ibp)
 let vce_lp = v(ilp)

@@ -31,8 +31,6 @@ XLT0 QTRIM0 EN TR0 TR0B VDDA VDDL VSS level_shifter
 XBI IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB TR0 TR0B TR1 TR1B TR2 TR2B TR3 TR3B
 + VDDA VSS bias
 XIN IIN U PD VSS input_stage
-XC1 S1 T1 PT IREF PTB NTB BST BSTB PD VDDA VSS compressor
-XC2 S2 T2 PT IREF PTB NTB BST BSTB PD VDDA VSS compressor
-XCORE T1 K1 T2 K2 B U IREF NTB BST VHC PD VSS biquad_core
+XCORE S1 S2 K1 K2 B U PT IREF PTB NTB BST BSTB VHC PD VDDA VSS biquad_core
 XEX K1 K2 S1 S2 U IBP ILP IHP VH VDDA PD VSS expander
 .ends minilog_analog

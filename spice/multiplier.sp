@@ -9,7 +9,7 @@
 * Levels: B = V(K) + VBE, about 2 VBE; N = about 1 VBE, room for the 2 If sink.
 * Every npn13G2 unit has selft=0: its self-heating here is under 1 mK (below 0.3 uA, 1 V),
 * and with it on the operating-point search ran away (design notes).
-.subckt multiplier K B BX NT VH PD VSS
+.subckt multiplier K B BX N NT VH PD VSS
 * QB: diode from B to K carrying Idc1, k = 8
 XQB1 B B K VSS npn13G2 Nx=1 selft=0
 XQB2 B B K VSS npn13G2 Nx=1 selft=0

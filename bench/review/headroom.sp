@@ -26,14 +26,14 @@ set wr_vecnames
 option numdgt=10
 op
 op
-let c1_mcn = abs(@n.xdut.xc1.xmcn.nsg13_hv_nmos[vds])
-let c2_mcn = abs(@n.xdut.xc2.xmcn.nsg13_hv_nmos[vds])
+let c1_mcn = abs(@n.xdut.xcore.xc1.xmcn.nsg13_hv_nmos[vds])
+let c2_mcn = abs(@n.xdut.xcore.xc2.xmcn.nsg13_hv_nmos[vds])
 let i1_msk = abs(@n.xdut.xcore.xi1.xmsk.nsg13_hv_nmos[vds])
 let i2_msk = abs(@n.xdut.xcore.xi2.xmsk.nsg13_hv_nmos[vds])
 let m_mn1 = abs(@n.xdut.xcore.xm.xmn1.nsg13_hv_nmos[vds])
 let m_mn2 = abs(@n.xdut.xcore.xm.xmn2.nsg13_hv_nmos[vds])
-let c1_msh = abs(@n.xdut.xc1.xmsh.nsg13_hv_pmos[vds])
-let c2_msh = abs(@n.xdut.xc2.xmsh.nsg13_hv_pmos[vds])
+let c1_msh = abs(@n.xdut.xcore.xc1.xmsh.nsg13_hv_pmos[vds])
+let c2_msh = abs(@n.xdut.xcore.xc2.xmsh.nsg13_hv_pmos[vds])
 let ex_ma1 = abs(@n.xdut.xex.xma1.nsg13_hv_pmos[vds])
 let ex_mb1 = abs(@n.xdut.xex.xmb1.nsg13_hv_pmos[vds])
 let ex_mb2 = abs(@n.xdut.xex.xmb2.nsg13_hv_pmos[vds])
@@ -50,14 +50,14 @@ let bi_mnpt = abs(@n.xdut.xbi.xmnpt.nsg13_hv_nmos[vds])
 let bi_mnpb = abs(@n.xdut.xbi.xmnpb.nsg13_hv_nmos[vds])
 let bi_mpnb = abs(@n.xdut.xbi.xmpnb.nsg13_hv_pmos[vds])
 wrdata headroom_vds.dat c1_mcn c2_mcn i1_msk i2_msk m_mn1 m_mn2 c1_msh c2_msh ex_ma1 ex_mb1 ex_mb2 bi_mo1p bi_mo1a bi_mo1b bi_mo2 bi_mo3 bi_mba bi_mbb bi_mka bi_mkb bi_mnpt bi_mnpb bi_mpnb
-let c1_mcn = abs(@n.xdut.xc1.xmcn.nsg13_hv_nmos[vdss])
-let c2_mcn = abs(@n.xdut.xc2.xmcn.nsg13_hv_nmos[vdss])
+let c1_mcn = abs(@n.xdut.xcore.xc1.xmcn.nsg13_hv_nmos[vdss])
+let c2_mcn = abs(@n.xdut.xcore.xc2.xmcn.nsg13_hv_nmos[vdss])
 let i1_msk = abs(@n.xdut.xcore.xi1.xmsk.nsg13_hv_nmos[vdss])
 let i2_msk = abs(@n.xdut.xcore.xi2.xmsk.nsg13_hv_nmos[vdss])
 let m_mn1 = abs(@n.xdut.xcore.xm.xmn1.nsg13_hv_nmos[vdss])
 let m_mn2 = abs(@n.xdut.xcore.xm.xmn2.nsg13_hv_nmos[vdss])
-let c1_msh = abs(@n.xdut.xc1.xmsh.nsg13_hv_pmos[vdss])
-let c2_msh = abs(@n.xdut.xc2.xmsh.nsg13_hv_pmos[vdss])
+let c1_msh = abs(@n.xdut.xcore.xc1.xmsh.nsg13_hv_pmos[vdss])
+let c2_msh = abs(@n.xdut.xcore.xc2.xmsh.nsg13_hv_pmos[vdss])
 let ex_ma1 = abs(@n.xdut.xex.xma1.nsg13_hv_pmos[vdss])
 let ex_mb1 = abs(@n.xdut.xex.xmb1.nsg13_hv_pmos[vdss])
 let ex_mb2 = abs(@n.xdut.xex.xmb2.nsg13_hv_pmos[vdss])
