@@ -11,7 +11,7 @@ include mk/*.mk
 .PHONY: help setup ac cosim test signoff-run wake-rtl-figures pending
 
 # The suites of `make test`, each failing on a failing case; signoff-run last.
-TEST_SUITES := meas-test wake-sim wake-cosim-test blocks-test trim-test checks review signoff-run
+TEST_SUITES := meas-test weakinv-test rules-test wake-sim wake-cosim-test blocks-test trim-test checks review signoff-run
 
 help:
 	@echo "make ac    AC response at tt (band-pass f0 and Q)"

@@ -42,8 +42,8 @@ proc wi::cards {file} {
         set t [string trim $line]
         if {$t eq "" || [string index $t 0] eq "*"} { continue }
         set low [string tolower $t]
-        if {[regexp {^\.control\b} $low]} { set ctl 1; continue }
-        if {[regexp {^\.endc\b} $low]} { set ctl 0; continue }
+        if {[regexp {^\.control\y} $low]} { set ctl 1; continue }
+        if {[regexp {^\.endc\y} $low]} { set ctl 0; continue }
         if {$ctl} { continue }
         if {[string index $t 0] eq "+"} {
             if {![llength $out]} { fail "$file:$n: continuation with no card" }

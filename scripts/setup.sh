@@ -17,5 +17,7 @@ fi
 for tool in ngspice iverilog vvp verilator signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool not found" >&2; exit 1; }
 done
+[ -n "${PYTHON_EXE:-}" ] && "$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null \
+    || { echo "setup: PYTHON_EXE, a Python with the klayout module, not found" >&2; exit 1; }
 root=${PDK_ROOT:-/opt/pdk}
 [ -d "$root/ihp-sg13g2/libs.tech/ngspice/models" ] || { echo "setup: IHP SG13G2 kit not found under $root" >&2; exit 1; }

@@ -68,7 +68,8 @@ they need through scripts/setup.sh):
     make ac      # the main job: the AC response at tt, printing band-pass f0 and Q (QSEL 0 and 1)
     make test    # every test; .ci/run calls it
 
-`make test` runs, in order: the measurement code's known-answer tests, wake_seq's Icarus test,
+`make test` runs, in order: the measurement code's known-answer tests (with those of the
+weak-inversion bench and of the layout rules script), wake_seq's Icarus test,
 its d_cosim run in ngspice, the level shifter and VDDL detector benches at three corners, the
 trim search's tests, the project checks, the design review's runs, and the whole sign-off
 (`signoff run signoff/minilog_biquad.toml`). It ends with `N passed, M failed` over those suites.
@@ -85,7 +86,7 @@ items, signoff/pending, which CI prints.
 | spice/ | the circuit: one block a file (input_stage, compressor, lossy_integrator, multiplier, expander, biquad_core, bias, level_shifter, vddl_detect, minilog_analog, minilog_biquad, wake_seq_cosim) |
 | rtl/ | wake_seq.sv and its d_cosim wrapper |
 | bench/ | the sign-off benches (plain ngspice decks), their fixtures and post scripts; bench/checks and bench/review hold the project checks and the review runs |
-| scripts/ | measurement code (meas.tcl, measure.tcl), the trim search, setup |
-| tests/ | known-answer tests, wake_seq's testbench, block benches, runners |
+| scripts/ | measurement code (meas.tcl, measure.tcl), the trim search, the layout rules (layout_rules.py: LU.b and wide-line spacing on a GDS), setup |
+| tests/ | known-answer tests, wake_seq's testbench, block benches, runners; tests/cases holds the layout rules' test layouts as text |
 | signoff/ | the configuration, the locked limits (a copy of the shared lock) and pending |
 | docs/ | design notes (each failure met, its cause and fix) and the review table |
