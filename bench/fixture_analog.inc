@@ -1,10 +1,4 @@
-* fixture_analog: minilog_analog under the architecture's bench conditions.
-*  - IREF: PTAT, If(T) = ifnom T/300.15 K (32.5 nA at 27 C), from the bench supply VBN
-*  - IIN: DC equal to IREF (times 1 + m sin(2 pi fsig t)) through 1 GOhm // cin (2 pF)
-*  - ILP, IBP, IHP: sunk from nodes held at 0.75 V with 1 pF
-*  - bench currents come from VBN, never from VDDA; I(VDDA) is the macro's alone
-*  - the sequencer's outputs are held as a finished wake-up leaves them: BOOST = 0,
-*    QSEL_INT = qsel; PD_N = pdn; QTRIM = trim (two's complement, -8..7)
+* fixture_analog: minilog_analog with the sequencer's outputs held as after a wake-up
 .include ../spice/minilog_analog.sp
 .param vdd=1.5 vdd_logic=1.2
 .param ifnom=32.5n m=0 fsig=1k cin=2p qsel=0 pdn=1 boost=0 trim=0
@@ -25,23 +19,28 @@ VBP ibp 0 0.75
 CBP ibp 0 1p
 VHP ihp 0 0.75
 CHP ihp 0 1p
-VPDN pd_n 0 {vdd_logic*pdn}
+* logic inputs: 1 kOhm source
+VPDN pd_n_s 0 {vdd_logic*pdn}
+RPDN pd_n_s pd_n 1k
 VBST boost 0 {vdd_logic*boost}
-VQS qsel_int 0 {vdd_logic*qsel}
-VT3 qt3 0 {vdd_logic*tb3}
-VT2 qt2 0 {vdd_logic*tb2}
-VT1 qt1 0 {vdd_logic*tb1}
-VT0 qt0 0 {vdd_logic*tb0}
+VQS qsel_s 0 {vdd_logic*qsel}
+RQS qsel_s qsel_int 1k
+VT3 qt3_s 0 {vdd_logic*tb3}
+RT3 qt3_s qt3 1k
+VT2 qt2_s 0 {vdd_logic*tb2}
+RT2 qt2_s qt2 1k
+VT1 qt1_s 0 {vdd_logic*tb1}
+RT1 qt1_s qt1 1k
+VT0 qt0_s 0 {vdd_logic*tb0}
+RT0 qt0_s qt0 1k
 XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int qt3 qt2 qt1 qt0 por_n minilog_analog
-* Initial guesses for the operating point (tt values). Without them Newton's gmin and source
-* stepping can fail at ss_cold and leave ngspice's transient fallback in a dead state.
+* op guesses (tt values; design notes 12)
 .nodeset v(iref)=0.473 v(xdut.pt)=0.927 v(xdut.ptb)=0.927 v(xdut.ntb)=0.473 v(xdut.vh)=1.5 v(xdut.vhc)=1.0
 .nodeset v(xdut.k1)=0.548 v(xdut.k2)=0.548 v(xdut.s1)=0.545 v(xdut.s2)=0.545
 .nodeset v(xdut.xcore.t1)=1.09 v(xdut.xcore.t2)=1.09 v(xdut.b)=1.05 v(xdut.xcore.n)=0.51
 .nodeset v(xdut.u)=0.83 v(xdut.xex.mb)=0.81 v(iin)=0.53
 .nodeset v(xdut.pdn)={vdd*pdn} v(xdut.pd)={vdd*(1-pdn)} v(xdut.en)={vdd} v(xdut.enb)=0
-* Guesses for the control logic's inner nodes (level shifters, VDDL detector): their
-* leakage-level devices leave these nodes nearly floating for Newton's first steps.
+* guesses for the level shifters and the VDDL detector (leakage-level nodes)
 .nodeset v(xdut.xdet.x)=0 v(xdut.xdet.m)=0 v(xdut.xdet.p)={vdd} v(xdut.xdet.p3)={vdd}
 .nodeset v(xdut.xdet.vab)=0 v(xdut.xdet.nr)={vdd_logic} v(por_n)={vdd_logic}
 .nodeset v(xdut.xlpd.enb)=0 v(xdut.xlpd.nq)={vdd_logic} v(xdut.xlpd.inb)={vdd_logic*(1-pdn)} v(xdut.xlpd.n1)=0

@@ -1,14 +1,3 @@
-# pd_event.tcl: figures of a power-down event (PD_N falling) in the project checks
-# chk_pd_during_wake and chk_clk_stopped.
-#   tclsh bench/checks/post/pd_event.tcl RUN_FOLDER FILE PREFIX T_PD T_END [IDD_FROM IDD_TO]
-# FILE has columns pdn, ready, boost (and idda for the current). t_pd is PD_N's first fall
-# through 0.6 V after T_PD - 1 us. PREFIX ("-" for none) starts every name:
-#   ready_before_v, boost_before_v  READY and BOOST just before t_pd, V
-#   ready_fall_us, boost_fall_us    from t_pd to its fall through 0.6 V (only for an output
-#                                   that was high)
-#   ready_pd_max_v, boost_pd_max_v  their maxima over [t_pd + 2 us, T_END], V
-#   clk_rises_pd                    CLK rises over [t_pd - 10 us, T_END] (with a clk column)
-#   idd_pd_na                       mean I(VDDA) over [IDD_FROM, IDD_TO], nA
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts meas.tcl]
 lassign $argv dir file prefix tpd tend i1 i2
 if {$prefix eq "-"} { set prefix "" }
@@ -30,8 +19,9 @@ if {[catch {
             if {[llength $d] == 0} { meas::fail "$sig never falls after PD_N" }
             lappend out [format "%s%s_fall_us = %.5g" $prefix $sig [expr {([lindex $d 0] - $t0) * 1e6}]]
         }
-        set m [meas::extreme $ts $y [expr {$t0 + 2e-6}] $tend max]
-        lappend out [format "%s%s_pd_max_v = %.5g" $prefix $sig $m]
+        set hi [meas::extreme $ts $y [expr {$t0 + 2e-6}] $tend max]
+        set lo [meas::extreme $ts $y [expr {$t0 + 2e-6}] $tend min]
+        lappend out [format "%s%s_pd_max_v = %.5g" $prefix $sig [expr {max(abs($hi), abs($lo))}]]
     }
     if {"clk" in [dict get $t names]} {
         set n 0

@@ -2,7 +2,7 @@
 # the worst deviation in % (plan: within 10%), and the drift of the loop nodes over the
 # 0.5 ms transient that follows the op (the op is the equilibrium when it is near zero).
 #   tclsh bench/review/post/dcop.tcl RUN_FOLDER
-source [file join [file dirname [file normalize [info script]]] oprow.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. .. scripts oprow.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts meas.tcl]
 set dir [lindex $argv 0]
 # branch -> planned DC in units of If

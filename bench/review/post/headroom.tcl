@@ -2,7 +2,7 @@
 # the least of them and its device, and how many are out of saturation: below 0.1 V (about
 # 4 VT, weak inversion) and below PSP's own saturation voltage vdss; V(K1), V(K2).
 #   tclsh bench/review/post/headroom.tcl RUN_FOLDER TEMP_C
-source [file join [file dirname [file normalize [info script]]] oprow.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. .. scripts oprow.tcl]
 lassign $argv dir temp
 set devs {c1_mcn c2_mcn i1_msk i2_msk m_mn1 m_mn2 c1_msh c2_msh ex_ma1 ex_mb1 ex_mb2
           bi_mo1p bi_mo1a bi_mo1b bi_mo2 bi_mo3 bi_mba bi_mbb bi_mka bi_mkb bi_mnpt

@@ -1,8 +1,6 @@
-# oprow.tcl: reads the one-row table that ngspice's wrdata writes after an op (sourced by the
-# posts of bench/review/). The header is the op plot's first vector (the scale) then the
-# written names; the row holds one number for each. Returns a dict name -> value without
-# the scale. Any other shape, a missing name or a number that is not finite is an error.
 namespace eval oprow {}
+
+# the one-row table of wrdata after an op: name -> value
 
 proc oprow::load {file names} {
     if {![file readable $file]} { error "cannot read $file" }
