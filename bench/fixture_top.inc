@@ -2,7 +2,7 @@
 .include ../spice/minilog_biquad.sp
 .param vdd=1.5 vdd_logic=1.2
 .param ifnom=32.5n m=0 fsig=1k cin=2p qsel=0 trim=0
-.param tsup=0 tvddl=0 tclk=0 tpdn=50u tpd=1 up=0
+.param tsup=0 tvddl=0 tclk=0 tpdn=50u tpd=1 tpdn2=2 up=0
 .param tc={trim<0 ? trim+16 : trim}
 .param tb3={floor(tc/8)} tb2={floor(tc/4)-2*floor(tc/8)} tb1={floor(tc/2)-2*floor(tc/4)}
 .param tb0={tc-2*floor(tc/2)}
@@ -26,7 +26,8 @@ CHP ihp 0 1p
 * logic inputs: 1 kOhm source, 100 ns edges
 VCLK clk_s 0 PULSE(0 {vdd_logic} {tclk+15.26u} 100n 100n {15.26u-100n} 30.5176u)
 RCLK clk_s clk 1k
-VPDN pd_n_s 0 PWL(0 {up*vdd_logic} {tpdn} {up*vdd_logic} {tpdn+100n} {vdd_logic} {tpd} {vdd_logic} {tpd+100n} 0)
+* PD_N: rises at tpdn, falls at tpd, rises again at tpdn2
+VPDN pd_n_s 0 PWL(0 {up*vdd_logic} {tpdn} {up*vdd_logic} {tpdn+100n} {vdd_logic} {tpd} {vdd_logic} {tpd+100n} 0 {tpdn2} 0 {tpdn2+100n} {vdd_logic})
 RPDN pd_n_s pd_n 1k
 VQS qsel_s 0 PWL(0 {vdd_logic*qsel} 1 {vdd_logic*qsel})
 RQS qsel_s qsel 1k

@@ -1,12 +1,3 @@
-#!/usr/bin/env tclsh
-# vce_pairs.tcl: keeps bench/vce.sp's list of npn13G2 collector/emitter net pairs in step with
-# the netlists (R5). Reads spice/*.sp, flattens minilog_analog (X instances through their
-# port maps; npn13G2's nodes are c b e bn), and lists the distinct (collector, emitter) net
-# pairs at the minilog_analog level. Nets inside a block are named by their last part, as the
-# header writes them (xcore.xm.n is n); VSS is 0. Each pair found in only one of the
-# netlists and the header fails; so do two inner nets with the same last part, no npn13G2,
-# or no pairs in the header.
-#   tclsh tests/vce_pairs.tcl [REPO_ROOT]        prints a line a pair, then N passed, M failed
 set root [expr {[llength $argv] ? [lindex $argv 0] : [file join [file dirname [file normalize [info script]]] ..]}]
 set top minilog_analog
 set pass 0
@@ -88,7 +79,7 @@ proc flatten {name map prefix} {
         }
         if {$model eq "npn13g2"} {
             if {[llength $nets] != 4} { error "$prefix$iname: npn13G2 with [llength $nets] nodes (c b e bn)" }
-            lappend npns [list "$prefix$iname" [lindex $nets 0] [lindex $nets 2]]
+            lappend npns [list "$prefix$iname" [lindex $nets 0] [lindex $nets 2] [lindex $nets 1]]
         } elseif {[dict exists $subckts $model]} {
             set sports [lindex [dict get $subckts $model] 0]
             if {[llength $sports] != [llength $nets]} {
@@ -99,6 +90,27 @@ proc flatten {name map prefix} {
             flatten $model $m "$prefix$iname."
         }
     }
+}
+
+# a net as the lists write it: its last part, VSS as 0
+proc short_net {n} {
+    set n [lindex [split [string tolower $n] .] end]
+    return [expr {$n in {vss gnd} ? "0" : $n}]
+}
+
+# the pairs of a deck's `let PREFIX_X = v(A)-v(B)` lines (v(A) alone: B = 0)
+proc deck_pairs {file prefix} {
+    set fh [open $file r]
+    set pairs {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp "^\\s*let\\s+${prefix}_\\w+\\s*=\\s*v\\((\[^)\]+)\\)\\s*(?:-\\s*v\\((\[^)\]+)\\))?\\s*$" $line -> a b]} {
+            if {$b eq ""} { set b 0 }
+            dict set pairs "[short_net $a] [short_net $b]" 1
+        }
+    }
+    close $fh
+    if {[dict size $pairs] == 0} { error "$file: no `let ${prefix}_X = v(..)` lines" }
+    return $pairs
 }
 
 if {[catch {
@@ -118,52 +130,52 @@ if {[catch {
     # inner nets by their last part; two different nets with one last part are ambiguous
     set short {}
     set netpairs {}
+    set bcpairs {}
     foreach q $npns {
-        lassign $q path c e
+        lassign $q path c e b
         set sc [lindex [split $c .] end]
         set se [lindex [split $e .] end]
-        foreach {full s} [list $c $sc $e $se] {
+        set sb [lindex [split $b .] end]
+        foreach {full s} [list $c $sc $e $se $b $sb] {
             if {[dict exists $short $s] && [dict get $short $s] ne $full} {
                 error "nets $full and [dict get $short $s] are both written $s"
             }
             dict set short $s $full
         }
         dict lappend netpairs "$sc $se" $path
+        # a diode (base on collector) has VBC = 0 and is not listed
+        if {$sb ne $sc} { dict lappend bcpairs "$sb $sc" $path }
     }
 
-    # the header of bench/vce.sp: its leading comment lines, pairs written (c, e)
-    set vce [file join $root bench vce.sp]
-    set fh [open $vce r]
-    set head {}
-    foreach line [split [read $fh] \n] {
-        if {[string index $line 0] ne "*"} { break }
-        foreach {- c e} [regexp -all -inline {\(\s*([A-Za-z0-9_.]+)\s*,\s*([A-Za-z0-9_.]+)\s*\)} $line] {
-            dict set head "[string tolower $c] [string tolower $e]" 1
-        }
-    }
-    close $fh
-    if {[dict size $head] == 0} { error "$vce: no (collector, emitter) pairs in its header" }
+    # the decks' lists: let vce_X = v(C)-v(E) or v(C) (E = 0); let vbc_X = v(B)-v(C)
+    set head [deck_pairs [file join $root bench vce.sp] vce]
+    set bhead [deck_pairs [file join $root bench vbc.sp] vbc]
 } msg]} {
     puts "FAIL vce_pairs: $msg"
     incr fail
     finish
 }
 
-puts "[llength $npns] npn13G2 instances under $top, [dict size $netpairs] distinct pairs;\
-      [dict size $head] pairs in bench/vce.sp's header"
-foreach p [lsort [dict keys $netpairs]] {
-    lassign $p c e
-    set n [llength [dict get $netpairs $p]]
-    if {[dict exists $head $p]} {
-        result 1 "($c, $e): $n npn13G2, listed in bench/vce.sp"
-    } else {
-        result 0 "($c, $e): $n npn13G2 ([lindex [dict get $netpairs $p] 0] ...), not listed in bench/vce.sp"
+# deck: file, pairs listed, pairs of the netlists, what a pair is
+proc compare {deck listed found what} {
+    foreach p [lsort [dict keys $found]] {
+        lassign $p a b
+        set n [llength [dict get $found $p]]
+        if {[dict exists $listed $p]} {
+            result 1 "$what ($a, $b): $n npn13G2, listed in $deck"
+        } else {
+            result 0 "$what ($a, $b): $n npn13G2 ([lindex [dict get $found $p] 0] ...), not listed in $deck"
+        }
+    }
+    foreach p [lsort [dict keys $listed]] {
+        if {![dict exists $found $p]} {
+            lassign $p a b
+            result 0 "$what ($a, $b): listed in $deck, no npn13G2 on it in the netlists"
+        }
     }
 }
-foreach p [lsort [dict keys $head]] {
-    if {![dict exists $netpairs $p]} {
-        lassign $p c e
-        result 0 "($c, $e): listed in bench/vce.sp, no npn13G2 on it in the netlists"
-    }
-}
+puts "[llength $npns] npn13G2 instances under $top: [dict size $netpairs] (collector, emitter) pairs,\
+      [dict size $bcpairs] (base, collector) pairs off the diodes"
+compare bench/vce.sp $head $netpairs "(c, e)"
+compare bench/vbc.sp $bhead $bcpairs "(b, c)"
 finish
