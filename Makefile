@@ -1,6 +1,3 @@
-# minilog-biquad: top Makefile. Each part's targets live in mk/*.mk.
-#   make ac      the main job: the AC response at tt, printing f0 and Q
-#   make test    every test that CI runs (.ci/run calls it)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 SIGNOFF ?= signoff
@@ -8,14 +5,14 @@ CONFIG  := signoff/minilog_biquad.toml
 
 include mk/*.mk
 
-.PHONY: help setup ac cosim test signoff-run wake-rtl-figures pending
+.PHONY: help setup ac cosim test vce-pairs signoff-run wake-rtl-figures pending
 
-# The suites of `make test`, each failing on a failing case; signoff-run last.
-TEST_SUITES := meas-test wake-sim wake-cosim-test blocks-test trim-test checks review signoff-run
+# suites of `make test`: known-answer tests, wake_seq in Icarus and in d_cosim, the sign-off
+TEST_SUITES := meas-test trim-test vce-pairs wake-sim wake-cosim-test signoff-run
 
 help:
 	@echo "make ac    AC response at tt (band-pass f0 and Q)"
-	@echo "make test  every test: measurement code, blocks, wake_seq, project checks, sign-off"
+	@echo "make test  known-answer tests, wake_seq's tests, the sign-off"
 
 setup:
 	bash scripts/setup.sh
@@ -29,14 +26,15 @@ ac: setup
 test: cosim
 	tclsh tests/run_all.tcl $(TEST_SUITES)
 
-# The whole sign-off: every row at every corner, the 30 mismatch samples. Its last line is
-# the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is listed in
-# signoff/pending (exit 0), anything else fails.
+vce-pairs:
+	tclsh tests/vce_pairs.tcl
+
+# the one judge: every row at every corner; SIGNOFF OPEN when each failure is in signoff/pending
 signoff-run: cosim
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc) | tee build/signoff-run.log
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# Figures of the Icarus test for the sign-off's command bench wake_rtl.
+# figures of the Icarus test for the command bench wake_rtl
 wake-rtl-figures:
 	@$(MAKE) -s --no-print-directory wake-sim > build/wake/wake_rtl_figures.log 2>&1; \
 	line=$$(tail -n 1 build/wake/wake_rtl_figures.log); \

@@ -1,5 +1,4 @@
-* ac: band-pass f0 and Q at nominal If (PTAT), QTRIM 0, QSEL 0 then 1; 2 pF on IIN
-* (signoff supplies the corner's models, temperature and vdd; the .lib lines are for hand runs)
+* ac: band-pass f0 and Q at nominal If, QTRIM 0, QSEL 0 then 1, 2 pF on IIN
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,5 +1,4 @@
-* idle: active current from VDDA (bench currents excluded) at nominal If, QSEL 0: a
-* transient from power-up through the wake-up (READY at about 0.9 ms), mean over 1.5-2.0 ms.
+* idle: active current from VDDA, bench currents excluded, from power-up through a wake-up
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

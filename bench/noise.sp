@@ -1,9 +1,4 @@
-* noise: band-pass dynamic range at tt from .noise (no KLU). IBP is sensed by the H source
-* HBP (1 V per A), so output noise reads in A/sqrt(Hz). Band 1 kHz to 100 kHz (R12).
-* Full scale (R12, R4): the input at f0 at which the most modulated Class A node (in1,
-* in2, peak Q sqrt(2) u) swings to 90% of its 1.5 If DC: u = 0.9 (1.5 If)/(Q sqrt 2); BP at
-* f0 is then Q u = 0.9 (1.5 If)/sqrt(2) peak, 0.675 If rms whatever Q.
-* bp_dr_db = 20 log10(full-scale rms / integrated output noise).
+* noise: band-pass dynamic range from .noise at tt, IBP sensed by HBP (1 V/A), 1 kHz to 100 kHz
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,6 +1,4 @@
-* pd: power-down current from VDDA with IIN and IREF still applied (R6): awake from
-* power-up, PD_N falls at 1.0 ms, mean over 1.5-2.0 ms. The outputs' currents are written
-* too (power-down leaves them carrying nothing).
+* pd: power-down current from VDDA with IIN and IREF applied, PD_N falling at 1 ms
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -14,9 +12,10 @@ set wr_vecnames
 option numdgt=10
 tran 1u 2m 0 5u
 let idda = -i(vdda)
-let ilp = -i(vlp)
-let ibp = -i(vbp)
-let ihp = -i(vhp)
+* pin currents as magnitudes
+let ilp = abs(i(vlp))
+let ibp = abs(i(vbp))
+let ihp = abs(i(vhp))
 let viin = v(iin)
 let viref = v(iref)
 wrdata pd.dat idda ilp ibp ihp viin viref

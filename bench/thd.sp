@@ -1,7 +1,4 @@
-* thd: low-pass THD at 1 kHz with a sinusoid of 0.5 If on DC If (m = 0.5), QSEL 0.
-* 6 ms to settle (about 90 time constants of the slowest pole at Q = 2), then 5 periods
-* resampled (maximum step 2 us, 500 points a period) for the DFT in the post script.
-* Also written: the least output currents over the window (R1: each at least 0.2 If).
+* thd: low-pass THD at 1 kHz, 0.5 If on DC If, QSEL 0: 6 ms to settle, then 5 periods
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

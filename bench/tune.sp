@@ -1,5 +1,4 @@
-* tune: band-pass f0 at If = 100 nA and at 10 nA (IIN DC = IREF), QSEL 0, QTRIM 0; the
-* post script prints tune.f0_ratio = f0(100 nA) / f0(10 nA).
+* tune: band-pass f0 and Q at If = 100 nA and 10 nA, IIN DC = IREF, QSEL 0
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,16 +1,8 @@
-# mk/meas.mk - known-answer tests of the measurement scripts
-# (scripts/meas.tcl, scripts/measure.tcl).
-#
-#   make meas-test      run the ngspice decks of tests/meas/, then the runner
-#
-# Everything generated goes to build/meas/.  ngspice runs single-threaded
-# (each deck sets num_threads=1).
-
 MEAS_DIR     := build/meas
 MEAS_TCLSH   ?= tclsh
 MEAS_NGSPICE ?= ngspice
-MEAS_DECKS   := $(wildcard tests/meas/*.sp)
-MEAS_DATA    := $(patsubst tests/meas/%.sp,$(MEAS_DIR)/%.txt,$(MEAS_DECKS))
+MEAS_DECKS   := $(wildcard tests/cases/meas/*.sp)
+MEAS_DATA    := $(patsubst tests/cases/meas/%.sp,$(MEAS_DIR)/%.txt,$(MEAS_DECKS))
 
 .PHONY: meas-test
 
@@ -18,9 +10,8 @@ meas-test: $(MEAS_DATA) tests/meas/run.tcl scripts/meas.tcl scripts/measure.tcl
 	$(MEAS_TCLSH) tests/meas/run.tcl $(MEAS_DIR) > $(MEAS_DIR)/meas-test.log 2>&1; \
 	  status=$$?; cat $(MEAS_DIR)/meas-test.log; exit $$status
 
-# Each deck writes <deck>.txt (and sometimes more files) into its working
-# folder; a deck that fails or writes nothing stops the build.
-$(MEAS_DIR)/%.txt: tests/meas/%.sp
+# a deck writes <deck>.txt into build/meas; one that fails or writes nothing stops the build
+$(MEAS_DIR)/%.txt: tests/cases/meas/%.sp
 	@mkdir -p $(MEAS_DIR)
 	rm -f $@
 	cd $(MEAS_DIR) && $(MEAS_NGSPICE) -b $(abspath $<) > $*.log 2>&1 \

@@ -1,10 +1,3 @@
-# mk/trim.mk - known-answer tests of the trim search's code computation
-# (scripts/trim_search.tcl, the mismatch bench's command).
-#
-#   make trim-test      tests/trim/run.tcl: synthetic Q values, no simulation
-#
-# The log goes to build/trim/trim-test.log.
-
 TRIM_DIR   := build/trim
 TRIM_TCLSH ?= tclsh
 

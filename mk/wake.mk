@@ -1,13 +1,3 @@
-# wake.mk: the wake-up sequencer (rtl/wake_seq.sv), included by the top
-# Makefile.  Paths are relative to the repository root; outputs go to
-# build/wake/.
-#   wake-sim         Icarus testbench, fails unless "N passed, 0 failed"
-#   wake-cosim       Verilated shared object for ngspice d_cosim
-#   wake-cosim-test  ngspice deck on that object, fails unless
-#                    "ready_clocks = 28"
-#   wake-lint        Verilator -Wall lint; Yosys: no latch, 11 flops, all
-#                    with the asynchronous active-low clear
-
 WAKE_ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 # Fixed: spice/wake_seq_cosim.sp includes ../build/wake/wake_seq_cosim.model.sp.
 WAKE_BUILD     := build/wake

@@ -1,27 +1,4 @@
-// wake_seq: wake-up sequencer of the minilog-biquad macro.
-//
-// After power-down (PD_N = 0) or power-on reset (POR_N = 0) is released,
-// it boosts the filter bias for 20 clocks, lets the Q selection through
-// from clock 10, and raises READY on the 28th CLK rising edge.
-//
-// Timing, in CLK rising edges ("rise n") after clear is released,
-// with the release well before rise 1:
-//   rise 1   sync1 = 1 (first synchroniser stage)
-//   rise 2   sync2 = 1 (second stage), BOOST rises (it samples sync1,
-//            as sync2 does, so it is a second stage of its own)
-//   rise n   cnt = n - 2 for 2 <= n <= 27, then held (saturates at 25)
-//   rise 10  QSEL_INT starts to follow QSEL (through its own 2 flops)
-//   rise 21  BOOST falls (BOOST is high for rises 2..20, clocks 1..20)
-//   rise 28  READY rises; it stays high until clear
-// A release within a flop's aperture of rise 1 may be taken at rise 2
-// instead; then every event above moves one rise later.
-//
-// Clear = !PD_N | !POR_N is asynchronous: it clears every flop without
-// a clock, since CLK may be stopped in power-down.  Release is
-// synchronised on CLK.  One clock domain, no latches.
-//
-// Logic supply: 1.2 V (VDDL), sg13g2_stdcell.
-
+// wake_seq: the wake-up sequencer of the minilog-biquad macro.
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -35,7 +12,7 @@ module wake_seq (
     output logic QSEL_INT // Q selection seen by the filter
 );
 
-  // Event rises, counted from the release of clear (see header).
+  // event rises, counted from the release of clear (timing table: tests/wake_seq/README.md)
   localparam int RISE_QSEL = 10;
   localparam int RISE_BOOST_END = 21;
   localparam int RISE_READY = 28;

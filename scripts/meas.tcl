@@ -1,21 +1,3 @@
-# meas.tcl - measurements on tables written by ngspice's wrdata.
-#
-# Input format (ngspice 45, with `set wr_singlescale`, `set wr_vecnames`,
-# `option numdgt=10`):
-#   line 1: the scale name (`frequency` or `time`) then one name per vector,
-#           separated by blanks (names are left-justified in 17-character
-#           fields; longer names are followed by a single blank);
-#   then one row per point: the scale, then one number per column, each
-#           written as %.10e with a leading blank or minus sign.
-# A complex vector (an AC node voltage written without mag(), db(), ph(),
-# real() or imag()) takes two columns with the same name: real part, then
-# imaginary part.  Such a name is rejected when a measurement selects it.
-# A name written with blanks inside (a quoted expression) cannot be told from
-# two names; such a header does not match the row width and is rejected.
-#
-# Every proc that cannot make its measurement raises an error with
-# errorcode {MEAS FAIL}; no proc returns a default value in place of a figure.
-
 namespace eval meas {
     # Half power, -3.0103 dB.
     variable HALF_POWER_DB [expr {10.0 * log10(2.0)}]

@@ -1,37 +1,4 @@
 #!/usr/bin/env tclsh
-# measure.tcl - figures from an ngspice wrdata file.
-#
-#   tclsh scripts/measure.tcl KIND FILE [options]
-#
-# Prints `name = number`, one line per figure and nothing else on stdout;
-# diagnostics go to stderr.  Exit 0 when every figure was made, 1 when a
-# measurement cannot be made, 2 on a usage error, 3 on an internal error.
-# Nothing is printed on stdout unless every figure of the kind was made.
-#
-# Numeric options take plain numbers or SPICE suffixes (f p n u m k meg g t).
-#
-# Kinds (scale column `frequency` for peak, `time` for the others):
-#   peak     -col NAME [-db] [-prefix bp]
-#            P_f0_hz, P_q, P_peak (peak in the column's unit: linear, or dB
-#            with -db)
-#   thd      -col NAME -f0 HZ -from T -cycles N [-points 256] [-harmonics 9]
-#            [-prefix lp]
-#            P_thd_pct, P_hd2_pct, P_hd3_pct, P_fund (fundamental amplitude)
-#   settle   -col NAME -final_from T1 -final_to T2 [-at T] [-worst_from TA]
-#            [-prefix lp]   (at least one of -at, -worst_from)
-#            P_settle_pct (with -at), P_settle_worst_pct (with -worst_from)
-#   clocks   -clk NAME -ready NAME -start T -vth V [-prefix ready]
-#            P_clocks, P_us
-#   mean     -col NAME -from T1 -to T2 [-scale 1] [-name N | -prefix lp]
-#            N (default P_mean)
-#   min, max -col NAME [-from T1] [-to T2] [-scale 1] [-name N | -prefix lp]
-#            N (default P_min or P_max); the window defaults to all the data
-#   crossing -col NAME -level V [-after T] [-edge both|rise|fall] [-scale 1]
-#            [-name N | -prefix lp]
-#            N (default P_crossing): the first crossing time after T
-#            (default: the first sample), times the scale
-# Any kind: -rename OLD=NEW[,OLD=NEW] prints figure OLD as NEW.
-
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 # Option table of each kind: name {type default}; a default of REQ means the

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# setup.sh: installs the Debian packages the project's make targets use, where missing, and
-# checks for the EDA tools and the process kit of this machine kind (not in Debian's archive
-# at these versions); a missing one fails.
 set -euo pipefail
 need=()
 command -v tclsh   >/dev/null || need+=(tcl)

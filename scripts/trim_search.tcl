@@ -1,46 +1,7 @@
-# trim_search.tcl - the mismatch bench: one fixed-seed mismatch sample a run, its QTRIM code
-# found by a search of at most three AC runs at QSEL 0, then Q = 5 with that code (R9, R11).
-#
-#   tclsh scripts/trim_search.tcl           signoff's command bench, from the repo root, with
-#                                           SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set
-#   tclsh scripts/trim_search.tcl step K    run by the deck's own ngspice session (in SIGNOFF_DIR)
-#
-# The driver runs ngspice (`ngspice -b`) in $SIGNOFF_DIR on decks that include $SIGNOFF_HEADER
-# (models with their mismatch libraries, .option seed, .temp, vdd), $SIGNOFF_NETLIST (the leaf
-# cells), then the levels above the cells (spice/biquad_core.sp, spice/minilog_analog.sp) and
-# bench/fixture_analog.inc by absolute paths. ngspice resolves a nested relative .include from
-# the folder of the file that holds it, and keeps the first definition of a subcircuit
-# ("redefinition of .subckt ..., ignored"), so the cells of $SIGNOFF_NETLIST are the ones
-# simulated (a copy of cells.spice with 81.6 um caps gave f0 = 18.9 kHz). Every measured
-# analysis of the sample runs in ONE long session, trim.sp: each code and QSEL is an
-# alterparam/reset there, which keeps the sample's mismatch draw (seed 2, code 0 again after
-# code 3: the same op to 10 digits). Short sessions (aux_N_*.sp) only find the operating point
-# that starts each analysis (see "run folder" below). Between analyses the long session calls
-# this script (`shell ... step K`) and `source`s the ngspice script it writes (stepK.ctl); the
-# search's state is state.txt.
-#
-# The search (architecture.md, Budgets; design-review.md R9, R11). The damping 1/Q is linear in
-# the QTRIM code, STEP = 0.04 a code (b rises by 0.04 a code, so 1/Q falls by 0.04: the sign
-# was measured at tt without mismatch, codes -2, 0, +2: see tests/trim/README.md):
-#   run 1: code 0             -> Q0 (bp_q_untrimmed);  c1 = round((1/Q0 - 1/2) / STEP), -8..7
-#   run 2: code c1            -> Q1 (left out when c1 = 0: run 1 is that run)
-#   run 3: only when Q1 lies outside QLO..QHI: c2 = c1 + round((1/Q1 - 1/2) / s), s the slope
-#          measured between runs 1 and 2 (STEP when s is off STEP by more than a factor of 4)
-# The code kept is the measured one whose Q lies nearest 2; bp_q is its measured Q, so the
-# search costs at most three AC runs at QSEL 0. With that code at QSEL 1: an AC run gives
-# bp_q5_trimmed, and a 2 ms transient with a step of 0.1 If on IIN at 0.1 ms gives the decay
-# of the band-pass ringing: q5_decay_ratio = half peak-to-peak of IBP 1.6 to 2.0 ms over that
-# of 0.2 to 0.6 ms (4e-5 to 1.2e-3 over the 30 samples, Q5 3.9 to 6.5; exp(-pi f0 1.4 ms / Q)
-# = 0.12 at Q = 20; 1 or more when it oscillates); q5_stable = 1 when it is below DECAY_MAX.
-#
-# Prints: bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed, q5_stable, q5_decay_ratio,
-# ac_runs (AC runs at QSEL 0), bp_f0_hz (trimmed). Exits 1 when a simulation, a step or a
-# measurement fails (nothing is printed on stdout then), 2 on a usage error.
-
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
 
 namespace eval trim {
-    # damping fall per code step (sign measured, see above)
+    # damping fall per code step (sign measured: tests/trim/README.md)
     variable STEP 0.04
     variable TARGET 0.5
     variable CODE_MIN -8

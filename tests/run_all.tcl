@@ -1,6 +1,3 @@
-# run_all.tcl: every suite of `make test`, in order; each is a make target that fails on a
-# failing case. Prints one line a suite and ends with `N passed, M failed` (suites).
-#   tclsh tests/run_all.tcl TARGET...
 set passed 0
 set failed 0
 foreach target $argv {

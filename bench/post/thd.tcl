@@ -1,6 +1,3 @@
-# thd.tcl: LP THD at 1 kHz (5 periods from 6 ms) and the least output currents over the
-# same window, as multiples of If(T) = 32.5 nA T / 300.15 K (R1 asks at least 0.2 If).
-#   tclsh bench/post/thd.tcl RUN_FOLDER TEMP_C
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 lassign $argv dir temp
 if {[catch {

@@ -1,5 +1,3 @@
-# tune.tcl: f0 at If = 100 nA and 10 nA from the tune bench's two sweeps, and their ratio.
-#   tclsh bench/post/tune.tcl RUN_FOLDER
 source [file join [file dirname [file normalize [info script]]] .. .. scripts meas.tcl]
 set dir [lindex $argv 0]
 if {[catch {

@@ -40,5 +40,6 @@ if {[dict get $st ok]} {
     puts [format "lp_settle_pct = %.5g" [dict get $s settle_pct]]
     puts [format "lp_settle_after_pct = %.5g" [dict get $s settle_worst_pct]]
 } else {
-    puts stderr "wake.tcl: wrong final state (LP [meas::g [expr {$fin / $ifb}]] If, BP [meas::g [expr {$bp / $ifb}]] If, HP [meas::g [expr {$hp / $ifb}]] If): no settling figure"
+    puts stderr "wake.tcl: wrong final state (LP [meas::g [expr {$fin / $ifb}]] If, BP [meas::g [expr {$bp / $ifb}]] If, HP [meas::g [expr {$hp / $ifb}]] If): no settling figure\
+        (not judged: at READY [meas::g [dict get $s settle_pct]]%, after [meas::g [dict get $s settle_worst_pct]]%)"
 }

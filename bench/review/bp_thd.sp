@@ -1,9 +1,4 @@
-* rev_bp_thd (R4): band-pass THD at f0 with 0.5 If peak on DC If (m = 0.5) at Q = 2
-* (QSEL 0). f0 is measured first in this deck: the largest |IBP| of an AC sweep from 8 kHz
-* to 12 kHz at 2000 points a decade (grid step 0.12%, so f0 within 0.06%); the transient
-* then runs at that frequency (alterparam and reset: the transient starts from a new op).
-* Settling: 2 ms (about 30 time constants 2Q/w0 = 67 us), then 10 whole periods with steps of
-* at most 0.25 us (about 400 a period) for the DFT of bench/review/post/bp_thd.tcl.
+* rev_bp_thd: band-pass THD at f0 with 0.5 If peak on DC If, QSEL 0; f0 from an AC sweep first
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

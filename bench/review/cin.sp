@@ -1,8 +1,4 @@
-* rev_cin (R2): band-pass f0 and Q with the IIN pin's capacitance at 0 pF and 10 pF against
-* the ac bench's 2 pF, at QSEL 0 (Q = 2) and QSEL 1 (Q = 5); the same sweeps as bench/ac.sp.
-* bench/review/post/cin.tcl prints f0 and Q of each and the change in % against 2 pF
-* (plan: 2% or less). The pin's log diode (gm = If/(n VT), about 1.2 uS) with 10 pF has its
-* pole near 20 kHz, twice f0: that case may miss.
+* rev_cin: band-pass f0 and Q with 2, 0 and 10 pF on IIN, QSEL 0 and 1
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,17 +1,4 @@
-* rev_dcop (R1): the operating point of every Class A branch at the bench's DC (IIN = IREF = If,
-* QSEL 0, QTRIM 0), written for bench/review/post/dcop.tcl, which prints each branch as a
-* ratio to its planned DC and the worst deviation (plan: within 10%):
-*   in1, in2   the compressors' log diodes (sum of the k = 4 units' collector currents)  1.5 If
-*   x1, x2     the IBP and ILP copies; IHP                                               1.5 If
-*   u          the input stage's copy into mirror A (IIN DC = If)                        If
-*   bx1        the multiplier's output b x1, b = 0.5 at QSEL 0, QTRIM 0                  0.75 If
-*   shift      the PMOS shift currents at T1, T2; csink: the cancelling sinks at S1, S2  If
-*   charge     the integrators' charging emitters into K1, K2; sink: their NMOS sinks    If
-* Two ops, the second from the first's solution: with the fixture before its logic guesses
-* (commit 3c12369) a first op ended in ngspice's transient-op fallback with the gate lines
-* uncharged (IREF at 0.26 V, not 0.47 V), and a second op converged from there. A 0.5 ms
-* transient from the op then checks that it is the equilibrium (post: op_drift_mv).
-* If(T) comes from BIFX, the fixture's IREF expression as a voltage.
+* rev_dcop: operating point of every Class A branch, then 0.5 ms of transient from it
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,19 +1,4 @@
-* rev_headroom (R3, run at ss_cold): |VDS| of every conducting current-source MOS in the
-* operating point (PSP's own vds and vdss), and the cap-node voltages V(K1), V(K2), written
-* for bench/review/post/headroom.tcl (least |VDS| and its device; saturation in weak
-* inversion: |VDS| >= 0.1 V, about 4 VT).
-* Sources (QSEL 0, QTRIM 0, BOOST 0: the b, K1 and O1 legs whose switches are on):
-*   NMOS sinks   xc1/xc2.xmcn (S1, S2), xcore.xi1/xi2.xmsk (K1, K2), xcore.xm.xmn1/xmn2 (N)
-*   PMOS shifts  xc1/xc2.xmsh (T1, T2)
-*   mirror outputs  xex.xma1 (into S1), xex.xmb1 (into S2), xex.xmb2 (out of IHP)
-*   offsets      xbi.xmo1p (PMOS into S1), xbi.xmo1a and xmo1b (O1 legs out of S1),
-*                xbi.xmo2 (S2), xbi.xmo3 (IHP)
-*   b legs       xbi.xmba, xmbb (PMOS into B), xbi.xmka, xmkb (NMOS out of K1)
-*   line feeds   xbi.xmnpt (PT), xbi.xmnpb (PTB), xbi.xmpnb (NTB)
-* The legs switched off at this code carry nothing (their drains sit near their sources);
-* when on, their drains sit one small switch drop from the same nodes as the legs above.
-* Two ops, the second from the first's solution (see dcop.sp); the post reads the second.
-* rev_dcop at ss_cold checks that this op is the equilibrium (op_drift_mv).
+* rev_headroom: |VDS| and vdss of every conducting current source in the op
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_ss
 .lib cornerCAP.lib cap_typ

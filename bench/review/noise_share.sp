@@ -1,11 +1,4 @@
-* rev_noise_share (R12): the band-pass output's noise by device at tt. As bench/noise.sp: IBP
-* sensed by the H source HBP (1 V per A), .noise from IAC over the band 1 kHz to 100 kHz,
-* SPARSE (KLU breaks .noise). With points-per-summary given, ngspice adds to the integrated
-* plot each noise generator's rms output noise (onoise_total_<element>[_<source>]), which
-* are written for bench/review/post/noise_share.tcl: each project device's share in % of
-* the total power (the npn13G2 and MOS subcircuits' inner elements summed per instance),
-* the ten largest, and the count above 1%.
-* Two ops, the second from the first's solution (see dcop.sp).
+* rev_noise_share: the band-pass output noise by device, 1 kHz to 100 kHz
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -1,14 +1,4 @@
-// wake_seq_cosim: wake_seq with one input vector and one output vector,
-// for ngspice's d_cosim through Verilator ("ngspice vlnggen").
-//
-// vlnggen maps ports by the Verilated class, whose member order need not
-// follow the port list, so this wrapper has ONE input and ONE output
-// vector.  Within a vector, d_cosim index 0 is the MSB:
-//   in  = {POR_N, QSEL, PD_N, CLK}  -> d_cosim input  [POR_N QSEL PD_N CLK]
-//   out = {QSEL_INT, BOOST, READY}  -> d_cosim output [QSEL_INT BOOST READY]
-// The file ends in .v because vlnggen names the shared object after the
-// first .v file: wake_seq_cosim.so.
-
+// wake_seq_cosim: wake_seq with one input and one output vector, for d_cosim through Verilator.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,17 +1,6 @@
-#!/usr/bin/env tclsh
-# run.tcl - known-answer tests of scripts/measure.tcl.
-#
-#   tclsh tests/meas/run.tcl [OUTDIR]      (default: build/meas in the repo)
-#
-# Each case runs the CLI on an input whose answer is known (ngspice decks in
-# this folder, or tables written here in wrdata's layout on non-uniform
-# grids) and compares every figure within a stated absolute tolerance.
-# Failure cases pass when the CLI exits non-zero, prints nothing on stdout and
-# explains itself on stderr.  The last line is `N passed, M failed`; the exit
-# status is 1 when M > 0.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
+set cases [file join $root tests cases meas]
 set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "$root/build/meas"}]]
 set measure [file join $root scripts measure.tcl]
 file mkdir $out
@@ -129,8 +118,8 @@ proc measure {args} {
 # Runs a deck with ngspice in the output folder unless its data file is
 # newer than the deck (mk/meas.mk runs the decks first).
 proc spice {deck datafile} {
-    global here out
-    set src [file join $here $deck]
+    global cases out
+    set src [file join $cases $deck]
     set dat [file join $out $datafile]
     if {[file exists $dat] && [file mtime $dat] >= [file mtime $src]} { return 1 }
     if {[catch {exec ngspice -b $src > [file rootname $dat].log 2>@1} msg]} {

@@ -1,13 +1,4 @@
 #!/usr/bin/env tclsh
-# run.tcl - known-answer tests of the trim search's code computation (scripts/trim_search.tcl).
-#
-#   tclsh tests/trim/run.tcl
-#
-# Sources the script (its procs only; nothing is simulated) and feeds trim::next synthetic
-# runs, {code Q} pairs, whose next move is worked out by hand below; then a sweep over a
-# linear damping model checks the search's bounds. The last line is `N passed, M failed`;
-# the exit status is 1 when M > 0.
-
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname [file dirname $here]] scripts trim_search.tcl]
 

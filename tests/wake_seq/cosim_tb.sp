@@ -1,15 +1,4 @@
-* wake_seq_cosim bench: one wake-up of the Verilated sequencer in ngspice.
-* CLK 32.768 kHz from 1 us, PD_N rises at 50 us (11 us before CLK rise 1),
-* POR_N rises at 20 us, QSEL rises at 140 us (before CLK rise 4); 1.2 ms.
-* Distinct edge times for POR_N, PD_N and QSEL check the vector order: a
-* swapped input or output changes one of the counts below.
-* Prints ready_clocks: CLK rises after the PD_N rise up to the READY rise
-* (28 by design); boost_rise_clocks (2), boost_clocks (to the BOOST fall,
-* 21), qsel_clocks (to the QSEL_INT rise, 10) and boost_fall_us.
-* $ROOT is the project root: the sign-off tool substitutes it, and so does
-* `make wake-cosim-test`; ngspice also expands it from the environment in
-* .include.  Needs `make wake-cosim` first.
-
+* cosim_tb: one wake-up of the Verilated sequencer, POR_N at 20 us, PD_N at 50 us, QSEL at 140 us
 .include $ROOT/spice/wake_seq_cosim.sp
 
 .param vdd_logic=1.2

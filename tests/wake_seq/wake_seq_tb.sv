@@ -1,19 +1,4 @@
-// wake_seq_tb: self-checking Icarus bench for rtl/wake_seq.sv.
-//
-// Each case prints PASS or FAIL with its measured figure; the run ends
-// with "N passed, M failed" and exits non-zero ($fatal) when M > 0.
-// Every wait is a count of CLK periods; randomness comes from fixed seeds.
-//
-// Time base: CLK would fall at k*TCLK and rise at k*TCLK + TCLK/2.  A rise
-// happens only while clk_run is 1, so CLK can be stopped and restarted
-// without shifting the grid.  Inputs change inside a low phase, at least
-// 3.2 us before the next rise ("well before" the edge).
-//
-// "rise n" counts CLK rises after the release (PD_N or POR_N rise).
-// Figures expected from the design (rtl/wake_seq.sv):
-//   READY rises at rise 28; BOOST rises at rise 2 and falls at rise 21;
-//   QSEL_INT follows QSEL from rise 10, two rises after a QSEL change.
-
+// wake_seq_tb: the self-checking Icarus bench of wake_seq.
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -47,5 +47,6 @@ if {[dict get $sfin ok]} {
     puts [format "%slp_shift_pct = %.5g" $prefix [expr {100.0 * abs($fin - $exp) / $exp}]]
     puts [format "%slp_pp_pct = %.5g" $prefix [expr {100.0 * ($fhi - $flo) / $fin}]]
 } else {
-    puts stderr "recover.tcl: ${prefix}wrong final state (LP [meas::g [expr {$fin / $ifb}]] If, BP [meas::g [expr {$bfin / $ifb}]] If, HP [meas::g [expr {$hfin / $ifb}]] If): no settling figure"
+    puts stderr "recover.tcl: ${prefix}wrong final state (LP [meas::g [expr {$fin / $ifb}]] If, BP [meas::g [expr {$bfin / $ifb}]] If, HP [meas::g [expr {$hfin / $ifb}]] If): no settling figure\
+        (not judged: recovery [meas::g [dict get $s settle_pct]]%, shift [meas::g [expr {100.0 * abs($fin - $exp) / $exp}]]%)"
 }

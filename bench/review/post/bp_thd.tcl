@@ -1,6 +1,3 @@
-# bp_thd.tcl (R4): band-pass THD at f0 (10 whole periods from 2 ms), with 0.5 If peak in at
-# Q = 2; also the fundamental, DC and least value of IBP as multiples of If(T).
-#   tclsh bench/review/post/bp_thd.tcl RUN_FOLDER TEMP_C
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts meas.tcl]
 lassign $argv dir temp
 if {[catch {

@@ -1,6 +1,3 @@
-# cin.tcl (R2): f0 and Q of band-pass at Q = 2 and Q = 5 with cin = 2 pF (the ac bench's),
-# 0 pF and 10 pF on IIN, and the change of each against 2 pF in % (plan: 2% or less).
-#   tclsh bench/review/post/cin.tcl RUN_FOLDER
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts meas.tcl]
 set dir [lindex $argv 0]
 set out {}

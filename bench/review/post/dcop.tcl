@@ -1,7 +1,3 @@
-# dcop.tcl (R1): each Class A branch of bench/review/dcop.sp as a ratio to its planned DC,
-# the worst deviation in % (plan: within 10%), and the drift of the loop nodes over the
-# 0.5 ms transient that follows the op (the op is the equilibrium when it is near zero).
-#   tclsh bench/review/post/dcop.tcl RUN_FOLDER
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts oprow.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts meas.tcl]
 set dir [lindex $argv 0]

@@ -1,7 +1,3 @@
-# headroom.tcl (R3): |VDS| of each conducting current-source MOS of bench/review/headroom.sp,
-# the least of them and its device, and how many are out of saturation: below 0.1 V (about
-# 4 VT, weak inversion) and below PSP's own saturation voltage vdss; V(K1), V(K2).
-#   tclsh bench/review/post/headroom.tcl RUN_FOLDER TEMP_C
 source [file join [file dirname [file normalize [info script]]] .. .. .. scripts oprow.tcl]
 lassign $argv dir temp
 set devs {c1_mcn c2_mcn i1_msk i2_msk m_mn1 m_mn2 c1_msh c2_msh ex_ma1 ex_mb1 ex_mb2

@@ -1,11 +1,3 @@
-# noise_share.tcl (R12): each device's share of the band-pass output's noise power over the
-# band of bench/review/noise_share.sp, from ngspice's integrated noise plot (rms volts through
-# HBP's 1 V per A, so amperes). A device is a subcircuit instance of the kit (npn13G2 with its
-# inner resistors, sg13_hv_nmos, sg13_hv_pmos) or a bench element (RS). Prints the band, the
-# full scale of bench noise (0.675 If rms, R12), the total, the dynamic range, the ten largest
-# shares (names with dots as underscores), how many devices make noise and how many exceed 1%,
-# and the shares by kind of generator (q_ic: npn collector shot noise, n_idid: MOS channel).
-#   tclsh bench/review/post/noise_share.tcl RUN_FOLDER TEMP_C
 lassign $argv dir temp
 
 proc read_prints {file} {

@@ -39,7 +39,10 @@ HP = p^2 LP with p = s tau.
 ## Results
 
 From `signoff run signoff/minilog_biquad.toml` in CI's run of `.ci/run` on a clean clone of
-commit 9d25c66 (2026-12-25), copied from the run's spec/table.md. Every row is judged at tt,
+commit 9d25c66 (2026-12-25), copied from the run's spec/table.md: the locked rows only. The
+project's own rows (project checks, review runs, support blocks, budgets) are in
+signoff/checks.toml, signoff/review.toml, signoff/blocks.toml and signoff/minilog_biquad.toml;
+those that miss are in signoff/pending. Every row is judged at tt,
 ss_cold and ff_hot (the mismatch row: 30 fixed-seed samples at tt, each trimmed by the trim
 search) on the schematic: no layout is drawn yet. "Worst" is the value nearest its limit.
 
@@ -68,15 +71,94 @@ they need through scripts/setup.sh):
     make ac      # the main job: the AC response at tt, printing band-pass f0 and Q (QSEL 0 and 1)
     make test    # every test; .ci/run calls it
 
-`make test` runs, in order: the measurement code's known-answer tests, wake_seq's Icarus test,
-its d_cosim run in ngspice, the level shifter and VDDL detector benches at three corners, the
-trim search's tests, the project checks, the design review's runs, and the whole sign-off
-(`signoff run signoff/minilog_biquad.toml`). It ends with `N passed, M failed` over those suites.
+`make test` runs, in order, each a make target that fails on a failing case:
 
-The project needs the machine's sign-off command, `signoff` (with ngspice 45, Icarus Verilog,
-Verilator and the IHP SG13G2 kit under PDK_ROOT). Its last line is the verdict: only
-**SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is on the list of open
-items, signoff/pending, which CI prints.
+| suite | what |
+|---|---|
+| meas-test | known-answer tests of the measurement code (tests/meas, inputs in tests/cases/meas) |
+| trim-test | known-answer tests of the trim search's code computation (tests/trim) |
+| vce-pairs | the (collector, emitter) pairs of bench/vce.sp and the (base, collector) pairs of bench/vbc.sp against every npn13G2 of the netlists under spice/ (tests/vce_pairs.tcl) |
+| wake-sim | wake_seq's Icarus test (tests/wake_seq) |
+| wake-cosim-test | wake_seq through d_cosim in ngspice: 28 clocks |
+| signoff-run | the sign-off, `signoff run signoff/minilog_biquad.toml`: the one judge of every figure |
+
+It ends with `N passed, M failed` over those suites. The project needs the machine's sign-off
+command, `signoff` (with ngspice 45, Icarus Verilog, Verilator and the IHP SG13G2 kit under
+PDK_ROOT). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
+means every failing item is on the list of open items, signoff/pending, which CI prints.
+
+Every figure the project judges is a [[spec]] row of the configuration: the locked rows
+(signoff/minilog_biquad.limits.toml, a copy of the shared lock), the project's own rows on the
+same benches (signoff/minilog_biquad.toml), the project checks (signoff/checks.toml), the
+design review's runs (signoff/review.toml) and the support blocks alone (signoff/blocks.toml).
+While designing, one bench at one corner:
+
+    make cosim
+    signoff sim signoff/minilog_biquad.toml BENCH --corner tt
+
+A run is void when ngspice fell back on a transient operating point: every deck's post starts
+with `tclsh scripts/runlog.tcl $SIGNOFF_DIR`, which fails the run when run.log holds ngspice's
+note `Transient op started`; the trim search fails on the same note in its own session.
+
+## Ports
+
+| pin | kind | range | function |
+|---|---|---|---|
+| VDDA, VSS | supply | 1.45 to 1.55 V | analog supply, the only ground |
+| VDDL | supply | 1.14 to 1.26 V | logic supply: wake_seq, level-shifter inputs; may rise after VDDA |
+| IIN | current in | If + i | DC equal to IREF |
+| IREF | current in | 10 to 100 nA, PTAT | If; 32.5 nA at 27 C |
+| ILP, IBP, IHP | current out | DC 1.5 If | sunk from the next stage, a node near 0.75 V |
+| QSEL | VDDL logic | 0: Q = 2, 1: Q = 5 | through wake_seq: Q = 2 until clock 10 of a wake-up |
+| QTRIM3..0 | VDDL logic | two's complement | static damping trim, step 0.04, codes -8..+7 |
+| CLK | VDDL logic | 32.768 kHz | wake-up timing; may stop in power-down |
+| PD_N | VDDL logic | 0 = power down | asynchronous; its rise starts the wake-up |
+| READY | VDDL logic out | | rises on the 28th CLK rise after PD_N rises; falls with PD_N |
+
+minilog_analog, the macro less wake_seq, adds BOOST and QSEL_INT (wake_seq's outputs) as inputs
+and POR_N (the VDDL detector's reset of wake_seq) as an output. wake_seq's timing, clock by
+clock, is in tests/wake_seq/README.md.
+
+## Bench conditions
+
+bench/fixture_top.inc (minilog_biquad with wake_seq) and bench/fixture_analog.inc
+(minilog_analog, with BOOST 0 and QSEL_INT = qsel as a finished wake-up leaves them):
+
+- IREF: PTAT, If(T) = ifnom T / 300.15 K (32.5 nA at 27 C) from the bench supply VBN; IIN: DC
+  equal to IREF (times 1 + m sin(2 pi fsig t)) through 1 GOhm in parallel with cin (2 pF).
+  Bench currents come from VBN, never from VDDA.
+- ILP, IBP, IHP: sunk from nodes held at 0.75 V with 1 pF.
+- CLK, PD_N, QSEL, QTRIM3..0: through 1 kOhm from their sources, 100 ns edges.
+- fixture_top: VDDA and VDDL ramp up in 30 us from tsup (VDDL after tvddl more); CLK runs from
+  tclk; PD_N rises at tpdn (50 us), falls at tpd and rises again at tpdn2 (never by default).
+  up = 1 holds the supplies and PD_N up from t = 0: a deck's own operating point of the
+  active circuit (wake_seq then holds BOOST 0, QSEL_INT 0, READY 0). BIFX writes If(T) as a
+  voltage on node ifx.
+
+## Benches
+
+| bench | deck | what it prints |
+|---|---|---|
+| ac | bench/ac.sp | band-pass f0 and Q at QSEL 0 and 1 (locked rows; bp_f0_centred) |
+| tune | bench/tune.sp | f0 and Q at If = 100 nA and 10 nA, their f0 ratio |
+| thd | bench/thd.sp | LP THD at 1 kHz with m = 0.5 after 6 ms; the least output currents in If |
+| idle, pd | bench/idle.sp, bench/pd.sp | I(VDDA) active (1.5 to 2 ms) and in power-down with IIN and IREF applied; pin currents in power-down |
+| wake | bench/wake.sp | wake-up at QSEL 0: ready_clocks, lp_settle_pct, bias_on_us, the final state |
+| vce | bench/vce.sp | the largest VCE of any npn13G2 over power-up, wake-up, overload (5 If at 1.1 ms, 0.02 If at 1.3 ms, If at 1.5 ms, 1 us edges), power-down at 1.8 ms and a second wake-up from 2.0 ms; four runs in one deck: If 32.5, 10, 100 nA at QSEL 0 and 32.5 nA at QSEL 1 |
+| vbc | bench/vbc.sp | the largest VBC of any npn13G2 but the diodes, 0.2 ms from the active op at 32.5 nA (QSEL 0 and 1), 10 nA and 100 nA |
+| noise | bench/noise.sp | band-pass dynamic range from .noise (full scale 0.675 If rms) |
+| level_shifter, vddl_detect | bench/level_shifter.sp, bench/vddl_detect.sp | the support blocks alone: levels, delays, trip points, POR_N order, leakage |
+| chk_* | bench/checks/ | the project checks: wake-up at QSEL 1 and at If 10 and 100 nA, VDDA before VDDL, power-down inside a wake-up and with CLK stopped, overload, QSEL changed while active, e_2 = +0.3 and e_b = +0.07 emulated |
+| rev_* | bench/review/ | the design review's runs: operating point (R1), IIN capacitance (R2), headroom (R3), BP THD (R4), noise shares (R12) |
+| mismatch | scripts/trim_search.tcl | one fixed-seed sample a run, trimmed by the trim search |
+| wake_rtl | make wake-rtl-figures | wake_seq's Icarus test as figures |
+
+The settling posts (bench/post/wake.tcl, bench/checks/post/recover.tcl,
+bench/checks/post/supply_order.tcl) read the deck's final window and its own operating point
+(op.dat: lp_op, if_op). They print x2_latched (1 when LP is above 3 If or BP below 0.2 If),
+out_dc_dev_pct (the output furthest from 1.5 If) and lp_op_dev_pct (the final LP against the
+op), and print no settling figure when the final state is wrong: latched, or an output more
+than 15% from 1.5 If.
 
 ## Layout of the repository
 
@@ -84,8 +166,8 @@ items, signoff/pending, which CI prints.
 |---|---|
 | spice/ | the circuit: one block a file (input_stage, compressor, lossy_integrator, multiplier, expander, biquad_core, bias, level_shifter, vddl_detect, minilog_analog, minilog_biquad, wake_seq_cosim) |
 | rtl/ | wake_seq.sv and its d_cosim wrapper |
-| bench/ | the sign-off benches (plain ngspice decks), their fixtures and post scripts; bench/checks and bench/review hold the project checks and the review runs |
-| scripts/ | measurement code (meas.tcl, measure.tcl), the trim search, setup |
-| tests/ | known-answer tests, wake_seq's testbench, block benches, runners |
-| signoff/ | the configuration, the locked limits (a copy of the shared lock) and pending |
-| docs/ | design notes (each failure met, its cause and fix) and the review table |
+| bench/ | the sign-off benches (plain ngspice decks), their fixtures and posts; bench/checks and bench/review hold the project checks and the review runs |
+| scripts/ | measurement code (meas.tcl, measure.tcl), the trim search, the run-log check, setup |
+| tests/ | known-answer tests (meas, trim, vce_pairs.tcl), wake_seq's testbench, the suite runner; tests/cases holds the inputs the project writes for them |
+| signoff/ | the configuration and its rows, the locked limits (a copy of the shared lock) and pending |
+| doc/ | design notes (each failure met, its cause and fix) and the design review table (design_review.rst) |

@@ -18,6 +18,25 @@ is `build/trim/trim-test.log`.
 | refused input | first run not at code 0; Q ≤ 0; nan | an error |
 | linear model sweep | damping 1/2 + e − s c, e = −0.40..0.40, s = 0.02..0.07 (805 searches) | at most three runs; Q kept in 1.9..2.1 or within half a code step of damping, or the end of the range when the ideal code lies outside −8..7 |
 
+## The search (scripts/trim_search.tcl, the mismatch bench)
+
+One fixed-seed mismatch sample a run. The damping 1/Q is linear in the QTRIM code, step 0.04 a
+code (architecture, Budgets; design review, R9 and R11):
+
+- run 1: code 0 gives Q0 (bp_q_untrimmed); c1 = round((1/Q0 - 1/2) / 0.04), clamped to -8..7
+- run 2: code c1 gives Q1 (left out when c1 = 0)
+- run 3: only when Q1 lies outside 1.9..2.1: c2 = c1 + round((1/Q1 - 1/2) / s), s the slope
+  measured between runs 1 and 2 (0.04 when s is off it by more than a factor of 4)
+
+The code kept is the measured one whose Q lies nearest 2 (bp_q). With that code at QSEL 1: an
+AC run gives bp_q5_trimmed, and a 2 ms transient with a step of 0.1 If on IIN at 0.1 ms gives
+q5_decay_ratio, the half peak-to-peak of IBP over 1.6 to 2.0 ms against 0.2 to 0.6 ms.
+Every analysis of a sample runs in one long ngspice session (trim.sp), each code an
+alterparam/reset there, which keeps the sample's mismatch draw; short sessions only find the
+operating point that starts each analysis. The run fails when the long session's log holds
+ngspice's `Transient op started`. Prints bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed,
+q5_stable, q5_decay_ratio, ac_runs, bp_f0_hz.
+
 ## The sign of the code (checked in the circuit)
 
 The search takes the damping 1/Q to fall by 0.04 for each code step up (b rises). Run at tt
