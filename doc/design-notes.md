@@ -4,7 +4,7 @@ Each design failure met, in the order met: symptom, cause, fix. Figures name the
 showed them (`signoff sim signoff/minilog_biquad.toml BENCH --corner C`, or a hand run of a
 deck under build/dev/ where said).
 
-## First cut (issue 2)
+## First cut
 
 1. **Operating point diverged with the kit's self-heating on.** Symptom: with the level
    shifters and the VDDL detector in place, gmin and source stepping failed and ngspice
@@ -69,7 +69,7 @@ deck under build/dev/ where said).
 13. **A 10 us supply ramp stopped the wake transient.** Symptom: "Timestep too small" on the
    IIN log diode at 6.5 us (wake, tt). Fix: the fixture ramps VDDA and VDDL in 30 us.
 
-From the block work on level_shifter and vddl_detect (tests/blocks):
+From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, bench/vddl_detect.sp):
 
 14. **vddl_detect's rising trip was 1.05 to 1.15 V** (first sizing), too close to VDDL's
    1.14 V minimum. Cause: the feedback NMOS held the middle of the input stack near
@@ -88,3 +88,22 @@ From the block work on level_shifter and vddl_detect (tests/blocks):
    most 4 If. Symptom: Q 0.91 (ac, tt). Cause: with its gate at VGS(If) the device's source,
    the copy's collector, sat near 60 mV and saturated the npn. Removed; case 1 stays open
    (signoff/pending): a limit needs a gate line of its own, about 0.4 V above the IREF line.
+
+## One judge
+
+19. **The vce bench's overload aborted at its 1 us edge.** Symptom: "Timestep too small" on
+   the IIN log diode at 1.299 ms, the step from 5 If down to 0.02 If, QSEL 1 run (vce, tt).
+   Cause: the edges sat inside a B source's pwl(time, ...), whose corners are no breakpoints,
+   so the step ran into the corner with a large step. Fix: the overload's shape is a PWL
+   voltage source (VOVL, its corners are breakpoints) times If(T) in the B source.
+20. **ngspice read a run tag as a number.** Symptom: `set tag = 10n` wrote vce_1E-08.dat and
+   the post found no vce_10n.dat (vce, tt). Fix: tags that do not start with a digit (i10n).
+21. **The op after a transient is at wake_seq's cleared state.** Symptom: the op of a QSEL 1
+   deck reads QSEL_INT 0 and READY 0, also without reset (hand run of chk_wake_q5 under
+   build/dev). Cause: d_cosim starts the Verilated state anew for each analysis. Effect: a
+   QSEL 1 deck's op is at Q = 2; LP's DC moves 0.24% with the code (1.8% with e_b = +0.07
+   emulated), so those decks' op rows allow 5%, a latch being 100% or more.
+22. **Q2S runs at VBC of about 0 V by construction.** The x2 copy sunk from S1 has its base
+   on K2 and its collector on S1, both one VBE at 1.5 If: VBC is +0.5 mV at tt (vbc, tt), so
+   the VBC row at 0 V is met or missed by a few mV on this device whatever the collector rail.
+
