@@ -25,9 +25,9 @@ model, the sequencer's OpenROAD flow and the datasheet are not built yet (signof
         │                               ▲  O2 = 1.5 If
         └──► IHP = in1 - x1 + O3  (expander: in1 copy + x2 copy - mirror B + O3)
 
-   biquad_core = integrator 1 + integrator 2 + multiplier (the block to be drawn)
+   biquad_core = both compressors, both integrators and the multiplier (the block to be drawn)
    IREF ──► bias: IREF line (NMOS sinks), PT line (PMOS sources), BOOST lines PTB/NTB,
-            offsets O1..O3, b legs (QSEL, QTRIM), header rails VH/VHC, start-up kick, power-down
+            offsets O1..O3, b legs (QSEL, QTRIM), header rails VH/VHC, power-down
    CLK, PD_N, QSEL ──► wake_seq (1.2 V) ──► READY, BOOST, QSEL_INT ──► level_shifter x7 ──► 1.5 V
    VDDL ──► vddl_detect: forces power-down, BOOST 0, Q = 2, QTRIM 0 while VDDL is absent; POR_N
 ```
