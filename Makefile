@@ -23,16 +23,18 @@ setup:
 cosim: setup
 	$(MAKE) --no-print-directory wake-cosim
 
-ac: setup
+ac: setup layout-pex
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-test: cosim
+test: cosim layout-pex
 	tclsh tests/run_all.tcl $(TEST_SUITES)
 
 # The whole sign-off: every row at every corner, the 30 mismatch samples. Its last line is
 # the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is listed in
 # signoff/pending (exit 0), anything else fails.
-signoff-run: cosim
+signoff-run: cosim layout-pex
+	$(SIGNOFF) run signoff/biquad_core.toml | tee build/biquad_core-run.log
+	tail -n 1 build/biquad_core-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc) | tee build/signoff-run.log
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 

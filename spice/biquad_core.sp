@@ -2,17 +2,10 @@
 * so that every translinear loop node (S, T, K, B, N) lies inside it.
 * x1 (BP) lives on K1, x2 (LP) on K2; S1, S2 are the summing nodes fed by the expander and
 * the bias block. The multiplier is not boosted: b = Idc1/If holds either way (R7).
-* The capacitors marked WIRE-LOAD are estimates of the routing on loop nodes until the core
-* is drawn (about 10 fF per 100 um of Metal2); they go when the extracted core replaces them.
 .subckt biquad_core S1 S2 K1 K2 B BX PT NT PTB NTB BST BSTB VHC PD VDDA VSS
 XC1 S1 T1 PT NT PTB NTB BST BSTB PD VDDA VSS compressor
 XC2 S2 T2 PT NT PTB NTB BST BSTB PD VDDA VSS compressor
 XI1 T1 K1 VHC NT NTB BST PD VSS lossy_integrator
 XI2 T2 K2 VHC NT NTB BST PD VSS lossy_integrator
 XM K1 B BX N NT VHC PD VSS multiplier
-* WIRE-LOAD estimates (loop nodes)
-CW1 T1 VSS 15f
-CW2 T2 VSS 15f
-CW3 B VSS 15f
-CW4 BX VSS 15f
 .ends biquad_core

@@ -23,6 +23,10 @@ set runs {
     {rev_dcop ff_hot} {rev_headroom ss_cold}
 }
 
+# ---- benches that read devices by their schematic names (@q..., @n...): on the schematic,
+# since the drawn core's extracted netlist numbers its devices afresh
+set by_name {rev_dcop rev_headroom}
+
 # ---- the bounds: bench figure kind args why. Kinds: max X, min X, abs X (|v| <= X),
 # range LO HI. A bench's bounds hold at each of its corners.
 set bounds {}
@@ -80,9 +84,10 @@ proc start {r} {
     lassign $r b c
     set ::busy($b) 1
     set ::t0($b,$c) [clock milliseconds]
-    puts "run  $b@$c: signoff sim $::config $b --corner $c"
+    set view [expr {$b in $::by_name ? "--schematic" : ""}]
+    puts "run  $b@$c: signoff sim $::config $b --corner $c $view"
     flush stdout
-    set fh [open [list | signoff sim $::config $b --corner $c 2>@1] r]
+    set fh [open [list | signoff sim $::config $b --corner $c {*}$view 2>@1] r]
     fconfigure $fh -blocking 0
     set ::out($b,$c) ""
     fileevent $fh readable [list collect $r $fh]
