@@ -10,8 +10,9 @@ powered down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it
 32.768 kHz clock.
 
 This is the first cut: every block in transistors (schematic level), the sequencer, a bench
-for every row of the specification, and the sign-off in CI. The drawn core, the behavioural
-model, the sequencer's OpenROAD flow and the datasheet are not built yet (signoff/pending).
+for every row of the specification, the sign-off in CI, and the drawn core (Drawn core), which
+every row now simulates as extracted. The behavioural model, the sequencer's OpenROAD flow and
+the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -41,7 +42,7 @@ HP = p^2 LP with p = s tau.
 From `signoff run signoff/minilog_biquad.toml` in CI's run of `.ci/run` on a clean clone of
 commit 9d25c66 (2026-12-25), copied from the run's spec/table.md. Every row is judged at tt,
 ss_cold and ff_hot (the mismatch row: 30 fixed-seed samples at tt, each trimmed by the trim
-search) on the schematic: no layout is drawn yet. "Worst" is the value nearest its limit.
+search) on the schematic, before the core was drawn. "Worst" is the value nearest its limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,10 +79,39 @@ Verilator and the IHP SG13G2 kit under PDK_ROOT). Its last line is the verdict: 
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failing item is on the list of open
 items, signoff/pending, which CI prints.
 
+## Drawn core
+
+![biquad_core](doc/biquad_core_layout.png)
+
+biquad_core (both compressors, both integrators, the multiplier) is drawn by
+layout/biquad_core.tcl, a Magic script that reads every W, L and npn13G2 count from spice/*.sp
+at each run: 252.2 x 212.2 um, 53515 um^2. Bottom up: a gate channel, the NMOS sinks of S, N
+and B, their channel, the two npn13G2 rows with their channel between them, the PMOS shift
+sources over their well tie, a gate channel, the NMOS sinks of K, their channel, and the
+caps. The 48 units (kit cells from sg13g2_pr.gds) stand in two rows with the same sequence in
+each, symmetric about each array's centre (QU, QF, QI of each loop; QB, QC, QD of the
+multiplier, split by the corridor), and a dummy with every terminal on VSS at each array end.
+Each 20 pF cap is four 57.7 um cap_cmim squares (MIM.g allows 5625 um^2 a device), K2's beside
+K1's on one Metal5 plate. Tracks run on Metal1, stubs and trunks on Metal2; ports are labelled
+on their trunks at the bottom edge. MOS fingers are at most 20 um (NMOS) and 12 um (PMOS), so
+that every device lies within 20 um of a tie (LU.a, LU.b).
+
+    make layout       build/layout/biquad_core.gds (Magic, 2 s)
+    make layout-pex   build/layout/biquad_core.spice: signoff's C-only extraction with the
+                      schematic's selft=0 on each npn13g2, the netlist that the rows simulate
+    make layout-png   doc/biquad_core_layout.png
+
+`signoff run signoff/biquad_core.toml` signs the core off alone: DRC (the kit's KLayout deck),
+LVS (Magic, netgen), PEX, the npn13G2 unit count (core_npn_units, R14) and a planted open on
+T2 (tests/faults). On the extracted core at tt, ac gives f0 9499.9 Hz, Q 1.9905 and Q5 4.9322
+(schematic 9561.5 Hz, 2.0017, 5.0165); the loop nodes carry 38 to 58 fF of wiring, over the
+plan's 20 fF (signoff/pending).
+
 ## Layout of the repository
 
 | folder | what |
 |---|---|
+| layout/ | biquad_core drawn: the Magic Tcl script, the netlist step and the picture's generator |
 | spice/ | the circuit: one block a file (input_stage, compressor, lossy_integrator, multiplier, expander, biquad_core, bias, level_shifter, vddl_detect, minilog_analog, minilog_biquad, wake_seq_cosim) |
 | rtl/ | wake_seq.sv and its d_cosim wrapper |
 | bench/ | the sign-off benches (plain ngspice decks), their fixtures and post scripts; bench/checks and bench/review hold the project checks and the review runs |
@@ -89,3 +119,4 @@ items, signoff/pending, which CI prints.
 | tests/ | known-answer tests, wake_seq's testbench, block benches, runners |
 | signoff/ | the configuration, the locked limits (a copy of the shared lock) and pending |
 | docs/ | design notes (each failure met, its cause and fix) and the review table |
+| doc/ | the layout picture |

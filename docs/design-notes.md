@@ -88,3 +88,34 @@ From the block work on level_shifter and vddl_detect (tests/blocks):
    most 4 If. Symptom: Q 0.91 (ac, tt). Cause: with its gate at VGS(If) the device's source,
    the copy's collector, sat near 60 mV and saturated the npn. Removed; case 1 stays open
    (signoff/pending): a limit needs a gate line of its own, about 0.4 V above the IREF line.
+
+From the drawn core (layout/biquad_core.tcl, signoff/biquad_core.toml):
+
+19. **The npn13G2 cells' pSD came 0.1 um apart.** Symptom: 132 pSD.b errors (drc). Cause: a
+   6.8 um pitch left the cells' 6.7 um pSD 0.1 um apart, and the two rows 0.29 um apart
+   (pSD.b: 0.31 um, or merged). Fix: a 6.7 um pitch, so the pSD abut and merge; rows 7.45 um
+   apart.
+20. **The cap via stacks broke the Metal3 and Metal4 minimum area.** Cause: 0.3 um landing
+   squares (0.09 um^2, M3.d and M4.d 0.144). Fix: 0.4 um squares.
+21. **Contacts at the end of the gate channels' substrate ties.** Symptom: Cnt.c and Cnt.g2
+   (drc). Cause: each tie followed its track, which in the gate channels only reaches the VSS
+   trunk in the margin, so the tie was a short piece with contacts at its Activ end. Fix: every
+   tie spans the core.
+22. **LVS refused the schematic's wire-load capacitors** (ideal elements). Removed from
+   spice/biquad_core.sp once the extracted core matched.
+23. **The extracted core's QSEL = 1 operating point failed.** Symptom: ac at tt on the extracted
+   core: "The temperature limiting function received NaN", gmin and source stepping failed,
+   no figure. Cause: signoff's extracted netlist names each unit `npn13g2 nx=1` and drops the
+   schematic's `selft=0`, so the kit's self-heating came back (note 1). Fix: the rows simulate
+   the project's netlist (`extracted` in signoff/minilog_biquad.toml): signoff's extraction with
+   the schematic's selft=0 on each npn13g2 (`make layout-pex`); ac at tt then gives
+   9499.9 Hz, Q 1.9905, Q5 4.9322 (schematic 9561.5 Hz, 2.0017, 5.0165).
+24. **Device probes cannot read an extracted core.** Symptom: rev_headroom at ss_cold on the
+   extracted core: "no such device or model name n.xdut.xcore.xc1.xmcn.nsg13_hv_nmos" and 16
+   more. Cause: rev_headroom and rev_dcop read VDS and unit currents by the schematic's device
+   names (@n..., @q...), which the extracted netlist numbers afresh. Fix: tests/review/run.tcl
+   runs those two on the schematic (`--schematic`); rev_headroom then runs (ss_cold, vds_min_v
+   0.2547). rev_dcop was not run.
+25. **Loop-node wiring over the plan's 20 fF** (signoff/pending, core-loop-wiring): 38 to
+   58 fF on S, T, B and N, from tracks and trunks of 100 to 200 um a node and the sinks' drain
+   strips; open.
