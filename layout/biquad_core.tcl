@@ -219,21 +219,22 @@ set cpx [expr {$cw + 1.8}] ;# Metal5 0.6 round each MIM, plates 0.6 apart
 set cpy [expr {$cl + 1.8}]
 
 # npn arrays: rows U and L hold the same sequence, each symmetric about its centre (common
-# centroid of every kind); a kind's units in a row go half to each side, in round robin
+# centroid of every kind); a kind's units in a row go half to each side, in round robin, an
+# odd one to the middle (an odd count of a kind puts its last unit in row L)
 proc cc_rows {groups} {
     set rows {}
     foreach r {0 1} {
-        set a {}; set b {}
-        set units [lmap g $groups { set h [expr {[llength $g] / 2}]; lrange $g [expr {$r * $h}] [expr {($r+1) * $h - 1}] }]
+        set a {}; set b {}; set mid {}
+        set units [lmap g $groups { set h [expr {[llength $g] / 2}]; lrange $g [expr {$r * $h}] [expr {$r ? "end" : $h - 1}] }]
         for {set k 0} {1} {incr k} {
             set any 0
             foreach u $units {
-                if {[llength $u] % 2} { error "npn kind of odd count in a row: $u" }
-                if {2*$k < [llength $u]} { lappend a [lindex $u [expr {2*$k}]]; lappend b [lindex $u [expr {2*$k + 1}]]; set any 1 }
+                if {2*$k + 1 < [llength $u]} { lappend a [lindex $u [expr {2*$k}]]; lappend b [lindex $u [expr {2*$k + 1}]]; set any 1 } \
+                elseif {2*$k + 1 == [llength $u]} { lappend mid [lindex $u end] }
             }
             if {!$any} break
         }
-        lappend rows [concat $a [lreverse $b]]
+        lappend rows [concat $a $mid [lreverse $b]]
     }
     return $rows
 }
