@@ -16,6 +16,7 @@ TEST_SUITES := meas-test wake-sim wake-cosim-test blocks-test trim-test checks r
 help:
 	@echo "make ac    AC response at tt (band-pass f0 and Q)"
 	@echo "make test  every test: measurement code, blocks, wake_seq, project checks, sign-off"
+	@echo "make layout, layout-pex, layout-png  the drawn core, its netlist, its picture"
 
 setup:
 	bash scripts/setup.sh
@@ -29,7 +30,8 @@ ac: setup layout-pex
 test: cosim layout-pex
 	tclsh tests/run_all.tcl $(TEST_SUITES)
 
-# The whole sign-off: every row at every corner, the 30 mismatch samples. Its last line is
+# The whole sign-off: the drawn core alone (DRC, LVS, PEX, its unit count, its fault), then
+# every row at every corner on the extracted core, the 30 mismatch samples. Each last line is
 # the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is listed in
 # signoff/pending (exit 0), anything else fails.
 signoff-run: cosim layout-pex
