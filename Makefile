@@ -13,6 +13,7 @@ TEST_SUITES := meas-test weakinv-test rules-test trim-test vce-pairs wake-sim wa
 help:
 	@echo "make ac    AC response at tt (band-pass f0 and Q)"
 	@echo "make test  known-answer tests, wake_seq's tests, the sign-off"
+	@echo "make layout, layout-pex, layout-png  the drawn core, its netlist, its picture"
 
 setup:
 	bash scripts/setup.sh
@@ -20,17 +21,22 @@ setup:
 cosim: setup
 	$(MAKE) --no-print-directory wake-cosim
 
-ac: setup
+ac: setup layout-pex
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 
-test: cosim
+test: cosim layout-pex
 	tclsh tests/run_all.tcl $(TEST_SUITES)
 
 vce-pairs:
 	tclsh tests/vce_pairs.tcl
 
-# the one judge: every row at every corner; SIGNOFF OPEN when each failure is in signoff/pending
-signoff-run: cosim
+# The whole sign-off: the drawn core alone (DRC, LVS, PEX, its unit count, its fault), then
+# every row at every corner on the extracted core, the 30 mismatch samples. Each last line is
+# the verdict; only SIGNOFF PASS is signed off, SIGNOFF OPEN means every failure is listed in
+# signoff/pending (exit 0), anything else fails.
+signoff-run: cosim layout-pex
+	$(SIGNOFF) run signoff/biquad_core.toml | tee build/biquad_core-run.log
+	tail -n 1 build/biquad_core-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	$(SIGNOFF) run $(CONFIG) -j $$(nproc) | tee build/signoff-run.log
 	tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
