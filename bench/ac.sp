@@ -9,8 +9,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* op: reltol 1e-3 (Newton cycles at 1e-4 on the QSEL = 1 point; the AC is the same to 5 digits at QSEL = 0)
-option reltol=1e-3
 op
 ac dec 200 1k 100k
 let ibp = mag(i(vbp))
@@ -19,7 +17,6 @@ let ihp = mag(i(vhp))
 wrdata ac_q2.dat ibp ilp ihp
 alterparam qsel=1
 reset
-option reltol=1e-3
 op
 ac dec 400 3k 30k
 let ibp = mag(i(vbp))

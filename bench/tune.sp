@@ -9,18 +9,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* op: reltol 1e-3 (Newton cycles at 1e-4 on the QSEL = 1 point; the AC is the same to 5 digits at QSEL = 0)
-option reltol=1e-3
 alterparam ifnom=100n
 reset
-option reltol=1e-3
 op
 ac dec 200 3k 300k
 let ibp = mag(i(vbp))
 wrdata tune_100n.dat ibp
 alterparam ifnom=10n
 reset
-option reltol=1e-3
 op
 ac dec 200 300 30k
 let ibp = mag(i(vbp))

@@ -15,10 +15,10 @@
 * ---- reference: diode-connected NMOS unit at the IREF pin (bench source, never VDDA).
 * The pin is the NMOS gate line of every sink, tau and offsets alike (NT in the other
 * blocks), so all sinks come up together with IREF.
-XMREF IREF IREF VSS VSS sg13_hv_nmos w=30u l=5u ng=1 m=1
+XMREF IREF IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 * ---- PMOS line PT: If from an NMOS unit into a PMOS diode unit
-XMNPT PT IREF VSS VSS sg13_hv_nmos w=30u l=5u ng=1 m=1
-XMPT PT PT VDDA VDDA sg13_hv_pmos w=36u l=3u ng=1 m=1
+XMNPT PT IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+XMPT PT PT VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1 m=1
 * ---- BOOST lines PTB, NTB: diode copies of PT and NT for the BOOST legs alone. When the
 * legs switch, their sources swing about 0.3 V and kick their gate line through Cgs; on
 * a line of their own that kick disturbs no running device (on PT and NT it upset LP by
@@ -26,79 +26,53 @@ XMPT PT PT VDDA VDDA sg13_hv_pmos w=36u l=3u ng=1 m=1
 * since it carries 5600 um^2 of leg gate) and PTB is fed from NTB: a boosted shift before
 * its boosted sink set an integrator's gain to 8 and drove LP to 300 If (design notes).
 * Cost: 3 If.
-XMPNB NTB PT VDDA VDDA sg13_hv_pmos w=71.88u l=3u ng=1 m=1
-XMNTB NTB NTB VSS VSS sg13_hv_nmos w=60u l=5u ng=1 m=1
-XMNPB PTB NTB VSS VSS sg13_hv_nmos w=30u l=5u ng=1 m=1
-XMPTB PTB PTB VDDA VDDA sg13_hv_pmos w=36u l=3u ng=1 m=1
+XMPNB NTB PT VDDA VDDA sg13_hv_pmos w=40u l=5u ng=1 m=1
+XMNTB NTB NTB VSS VSS sg13_hv_nmos w=40u l=10u ng=1 m=1
+XMNPB PTB NTB VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+XMPTB PTB PTB VDDA VDDA sg13_hv_pmos w=20u l=5u ng=1 m=1
 XMCNB NTB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMCPB PTB PDN VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 * ---- O1: 2 If into S1 (two PMOS offset units) ...
-XMO1P S1 PT VDDA VDDA sg13_hv_pmos w=71.88u l=3u ng=1 m=1
+XMO1P S1 PT VDDA VDDA sg13_hv_pmos w=40u l=5u ng=1 m=1
 * ... less 1.5 b If out of S1 (NMOS offset legs, switched like the b legs)
-XMO1A S1 IREF VSS VSS sg13_hv_nmos w=7.29u l=11.17u ng=1 m=1
-XMO1B O1B IREF VSS VSS sg13_hv_nmos w=15.88u l=5.89u ng=1 m=1
+XMO1A S1 IREF VSS VSS sg13_hv_nmos w=10.8u l=24.78u ng=1 m=1
+XMO1B O1B IREF VSS VSS sg13_hv_nmos w=19.2u l=22.29u ng=1 m=1
 XSO1B S1 T3B O1B VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDO1B VDDA T3 O1B VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMO1C O1C IREF VSS VSS sg13_hv_nmos w=10.25u l=8.33u ng=1 m=1
+XMO1C O1C IREF VSS VSS sg13_hv_nmos w=9.6u l=21.77u ng=1 m=1
 XSO1C S1 T2 O1C VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDO1C VDDA T2B O1C VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMO1D O1D IREF VSS VSS sg13_hv_nmos w=6.87u l=11.79u ng=1 m=1
+XMO1D O1D IREF VSS VSS sg13_hv_nmos w=6u l=27.02u ng=1 m=1
 XSO1D S1 T1 O1D VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDO1D VDDA T1B O1D VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMO1E O1E IREF VSS VSS sg13_hv_nmos w=4.73u l=16.67u ng=1 m=1
+XMO1E O1E IREF VSS VSS sg13_hv_nmos w=3.6u l=31.29u ng=1 m=1
 XSO1E S1 T0 O1E VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDO1E VDDA T0B O1E VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMO1Q O1Q IREF VSS VSS sg13_hv_nmos w=15.23u l=6.09u ng=1 m=1
+XMO1Q O1Q IREF VSS VSS sg13_hv_nmos w=18u l=22.26u ng=1 m=1
 XSO1Q S1 Q O1Q VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDO1Q VDDA QB O1Q VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- O2, O3: 1.5 If sinks (NMOS W/L = 3, 300 um^2)
-XMO2 S2 IREF VSS VSS sg13_hv_nmos w=45.35u l=5u ng=1 m=1
-XMO3 IHP IREF VSS VSS sg13_hv_nmos w=45.35u l=5u ng=1 m=1
+XMO2 S2 IREF VSS VSS sg13_hv_nmos w=30u l=10u ng=1 m=1
+XMO3 IHP IREF VSS VSS sg13_hv_nmos w=30u l=10u ng=1 m=1
 * ---- Idc1 = b If into the multiplier's B: PMOS legs on PT (fractions 0.159 .32 .16 .08 .04 .3)
-XMBA B PT VDDA VDDA sg13_hv_pmos w=11.6u l=9.68u ng=1 m=1
-XMBB BB PT VDDA VDDA sg13_hv_pmos w=21.03u l=5.1u ng=1 m=1
+XMBA B PT VDDA VDDA sg13_hv_pmos w=8.37u l=12.5u ng=1 m=1
+XMBB BB PT VDDA VDDA sg13_hv_pmos w=13.35u l=10u ng=1 m=1
 XSBB B T3 BB VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XDBB VSS T3B BB VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMBC BC PT VDDA VDDA sg13_hv_pmos w=15.31u l=7.22u ng=1 m=1
+XMBC BC PT VDDA VDDA sg13_hv_pmos w=8.41u l=12.5u ng=1 m=1
 XSBC B T2B BC VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XDBC VSS T2 BC VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMBD BD PT VDDA VDDA sg13_hv_pmos w=11.03u l=10.21u ng=1 m=1
+XMBD BD PT VDDA VDDA sg13_hv_pmos w=6.37u l=18.75u ng=1 m=1
 XSBD B T1B BD VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XDBD VSS T1 BD VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMBE BE PT VDDA VDDA sg13_hv_pmos w=7.89u l=14.43u ng=1 m=1
+XMBE BE PT VDDA VDDA sg13_hv_pmos w=4.25u l=25u ng=1 m=1
 XSBE B T0B BE VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XDBE VSS T0 BE VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XMBQ BQ PT VDDA VDDA sg13_hv_pmos w=20.44u l=5.27u ng=1 m=1
+XMBQ BQ PT VDDA VDDA sg13_hv_pmos w=12.51u l=10u ng=1 m=1
 XSBQ B QB BQ VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-XDBQ VSS Q BQ VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 * ---- the same Idc1 taken back out of the cap node K1: NMOS tau legs, same switches
-XMKA K1 IREF VSS VSS sg13_hv_nmos w=5.83u l=13.68u ng=1 m=1
-XMKB KB IREF VSS VSS sg13_hv_nmos w=12.24u l=7.22u ng=1 m=1
+XMKA K1 IREF VSS VSS sg13_hv_nmos w=7.2u l=24.44u ng=1 m=1
+XMKB KB IREF VSS VSS sg13_hv_nmos w=12.8u l=22.18u ng=1 m=1
 XSKB K1 T3B KB VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDKB VDDA T3 KB VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMKC KC IREF VSS VSS sg13_hv_nmos w=8.08u l=10.21u ng=1 m=1
+XMKC KC IREF VSS VSS sg13_hv_nmos w=6u l=19.88u ng=1 m=1
 XSKC K1 T2 KC VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDKC VDDA T2B KC VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMKD KD IREF VSS VSS sg13_hv_nmos w=5.5u l=14.43u ng=1 m=1
+XMKD KD IREF VSS VSS sg13_hv_nmos w=4u l=26.28u ng=1 m=1
 XSKD K1 T1 KD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDKD VDDA T1B KD VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMKE KE IREF VSS VSS sg13_hv_nmos w=3.85u l=20.41u ng=1 m=1
+XMKE KE IREF VSS VSS sg13_hv_nmos w=3u l=39.02u ng=1 m=1
 XSKE K1 T0 KE VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDKE VDDA T0B KE VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XMKQ KQ IREF VSS VSS sg13_hv_nmos w=11.75u l=7.45u ng=1 m=1
+XMKQ KQ IREF VSS VSS sg13_hv_nmos w=12u l=22.13u ng=1 m=1
 XSKQ K1 Q KQ VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-XDKQ VDDA QB KQ VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-* ---- beta-tracking leg of b: the copies' base currents on K1 and K2 add damping of about
-* 20/beta (Q = 2 is 1.85 at hbt wcs, 2.06 at bcs). QBT (4 units at 2 If, the copies' current
-* density) draws 2 If/beta from a PMOS diode; a 1:6 copy adds 12 If/beta to Idc1 at B.
-XMBTE ET IREF VSS VSS sg13_hv_nmos w=60u l=5u ng=1 m=1
-XQBT1 VH BT ET VSS npn13G2 Nx=1 selft=0
-XQBT2 VH BT ET VSS npn13G2 Nx=1 selft=0
-XQBT3 VH BT ET VSS npn13G2 Nx=1 selft=0
-XQBT4 VH BT ET VSS npn13G2 Nx=1 selft=0
-XMBTD BT BT VH VDDA sg13_hv_pmos w=6u l=3u ng=1 m=1
-XMBTO B BT VH VDDA sg13_hv_pmos w=36u l=3u ng=1 m=1
-XMBTC BT PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * ---- header: supply-side collectors and mirror sources hang from VH (R5);
 * about 10 mV drop at 1 uA, opens in power-down, VH then clamped to VSS
 XMHD VH PD VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1

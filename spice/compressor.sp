@@ -25,17 +25,17 @@ XQF2 T T S VSS npn13G2 Nx=1 selft=0
 XQF3 T T S VSS npn13G2 Nx=1 selft=0
 XQF4 T T S VSS npn13G2 Nx=1 selft=0
 * shift current If from the PMOS tau line (unit W/L = 4, W L = 100 um^2)
-XMSH T PT VDDA VDDA sg13_hv_pmos w=37.82u l=3u ng=1 m=1
+XMSH T PT VDDA VDDA sg13_hv_pmos w=20.3u l=5u ng=1 m=1
 * cancels the shift diode's emitter current at S (NMOS tau unit W/L = 2, W L = 200 um^2)
-XMCN S NT VSS VSS sg13_hv_nmos w=31.43u l=5u ng=1 m=1
+XMCN S NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 * BOOST legs: 7 units each, switched by the same BOOST edge. The PMOS leg is 6.88 x W, not
 * 7 x W: T sits 50 mV higher in BOOST (VSD 0.36 V), and the smaller leg keeps shift = sink
 * at tt in BOOST, so the boosted equilibrium is the normal one (design notes).
 * The switches sit on the supply side, so their channel charge lands on the legs' sources and
 * not on S or T (a drain-side switch kicked T by about 100 mV at the BOOST edge).
-XMSH7 T PTB TB VDDA sg13_hv_pmos w=258.96u l=3u ng=1 m=1
+XMSH7 T PTB TB VDDA sg13_hv_pmos w=139.6u l=5u ng=1 m=1
 XSSH7 TB BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMCN7 S NTB SB VSS sg13_hv_nmos w=229.97u l=5u ng=1 m=1
+XMCN7 S NTB SB VSS sg13_hv_nmos w=140u l=10u ng=1 m=1
 XSCN7 SB BST VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * power-down clamp of T (no node floats)
 XMCL T PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

@@ -49,12 +49,12 @@ XQNH2 IHP S1 VSS VSS npn13G2 Nx=1 selft=0
 XQNH3 IHP S1 VSS VSS npn13G2 Nx=1 selft=0
 XQNH4 IHP S1 VSS VSS npn13G2 Nx=1 selft=0
 * mirror A: diode at MA (u + b x1, about 1.75 If), output into S1
-XMA0 MA MA VH VDDA sg13_hv_pmos w=60u l=2u ng=1 m=1
-XMA1 S1 MA VH VDDA sg13_hv_pmos w=60u l=2u ng=1 m=1
+XMA0 MA MA VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMA1 S1 MA VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
 * mirror B: diode at MB (x1 + x2, 3 If), outputs into S2 and out of IHP
-XMB0 MB MB VH VDDA sg13_hv_pmos w=60u l=2u ng=1 m=1
-XMB1 S2 MB VH VDDA sg13_hv_pmos w=60u l=2u ng=1 m=1
-XMB2 IHP MB VH VDDA sg13_hv_pmos w=60u l=2u ng=1 m=1
+XMB0 MB MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMB1 S2 MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMB2 IHP MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
 * power-down clamps of the mirror lines
 XMCA MA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMCB MB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

@@ -16,10 +16,10 @@ XQI4 VH T K VSS npn13G2 Nx=1 selft=0
 * integrating capacitor: 20 pF at 1.5 fF/um^2 (115.4 um square)
 XC1 K VSS cap_cmim w=115.4u l=115.4u
 * If sink from the NMOS tau line (unit W/L = 2, W L = 200 um^2, same as the compressor's)
-XMSK K NT VSS VSS sg13_hv_nmos w=31.43u l=5u ng=1 m=1
+XMSK K NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 * BOOST leg: 7 more units while BST is high (tau / 8), switched with the compressor's legs
 * (switch on the VSS side: its channel charge stays off the cap node)
-XMSK7 K NTB KB VSS sg13_hv_nmos w=229.97u l=5u ng=1 m=1
+XMSK7 K NTB KB VSS sg13_hv_nmos w=140u l=10u ng=1 m=1
 XSSK7 KB BST VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * power-down: cap and emitters to VSS
 XMCL K PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

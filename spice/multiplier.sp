@@ -29,8 +29,8 @@ XQC6 VH B N VSS npn13G2 Nx=1 selft=0
 XQC7 VH B N VSS npn13G2 Nx=1 selft=0
 XQC8 VH B N VSS npn13G2 Nx=1 selft=0
 * 2 If sink: two NMOS tau units (W/L = 2 each, 200 um^2); 2 If halves N's loop-node ratio
-XMN1 N NT VSS VSS sg13_hv_nmos w=30u l=5u ng=1 m=1
-XMN2 N NT VSS VSS sg13_hv_nmos w=30u l=5u ng=1 m=1
+XMN1 N NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+XMN2 N NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
 * QD: output b x1, sunk from mirror A's diode node, k = 8
 XQD1 BX N VSS VSS npn13G2 Nx=1 selft=0
 XQD2 BX N VSS VSS npn13G2 Nx=1 selft=0
