@@ -54,7 +54,11 @@ XMA1 S1 MA VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
 * mirror B: diode at MB (x1 + x2, 3 If), outputs into S2 and out of IHP
 XMB0 MB MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
 XMB1 S2 MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
-XMB2 IHP MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
+XMB2 HPX MB VH VDDA sg13_hv_pmos w=6u l=6u ng=1 m=1
+* series PMOS switch into the IHP pin, open in power-down (gate PD): with VH clamped to VSS the leg
+* conducted from the pin (0.75 V) into the rail (R20); an NMOS switch (gate PDN) had 0.7 V of drive
+* at ss_cold and starved IHP (HP 4.3 If)
+XSHP IHP PD HPX VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1
 * power-down clamps of the mirror lines
 XMCA MA PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMCB MB PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
