@@ -31,7 +31,7 @@ XLT2 QTRIM2 EN TR2 TR2B VDDA VDDL VSS level_shifter
 XLT1 QTRIM1 EN TR1 TR1B VDDA VDDL VSS level_shifter
 XLT0 QTRIM0 EN TR0 TR0B VDDA VDDL VSS level_shifter
 XBI IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB TR0 TR0B TR1 TR1B TR2 TR2B TR3 TR3B
-+ KCK KCKB RLB VDDA VSS bias
++ KCKB RLB VDDA VSS bias
 XIN IIN U PD VSS input_stage
 XCORE S1 S2 K1 K2 B U PT IREF PTB NTB BST BSTB VHC PD VDDA VSS biquad_core
 XEX K1 K2 S1 S2 U IBP ILP IHP VH VDDA PD VSS expander

@@ -136,3 +136,51 @@ From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, be
 29. **Loop-node wiring over the plan's 20 fF** (signoff/pending, core-loop-wiring): 38 to
    58 fF on S, T, B and N, from tracks and trunks of 100 to 200 um a node and the sinks' drain
    strips; open.
+
+## Corners, the If range and the drawn core
+
+30. **Current sources out of weak inversion, and a re-size that broke the wake-up (attempt 1
+   on weak_inversion_min).** Symptom: the NMOS unit 20u/10u gives gm/Id 0.80 of its own
+   value at a hundredth of the current at ss_cold and 100 nA, the PMOS unit 20u/5u 0.81, the
+   expander's 6u/6u mirrors 0.44 (weakinv, three corners). Tried: NMOS units 30u/5u (W/L 6),
+   PMOS units 36u/3u (W/L 12), mirrors 60u/2u, every leg set from a simulated leg current at
+   tt, tau pairs at 1.05 If. f0 came to 9.78 kHz at tt, 8.89 at ss_cold and 10.81 at ff_hot
+   (ac, extracted core), but LP was 2.5% off at READY (bias on 639 us, wake, tt) and Newton
+   lost the QSEL = 1 operating point at ss_cold and ff_hot. Reverted to the first cut's sizes;
+   the start-up drive (note 35) removes the slow bias lines, the first cause.
+31. **Q = 2 drifts with temperature (attempt 1 on the Q centring).** Symptom: damping falls by
+   0.057 from 0 to 70 C at tt models (hand runs of the ac deck at .temp 0 and 70). Cause: the
+   b legs (PMOS, L 5 to 14 um) and K legs (NMOS) have other L than their reference diodes, and
+   the ratio of two weak-inversion devices of different L moves with temperature: +2.7% from
+   27 to 70 C for the PMOS legs, -0.9% for the NMOS legs (lone-device runs under build/dev).
+   Tried: lines PB and NB of the b family with every leg at their L (8 um). The drift went
+   (Q 2.10 at ff_hot instead of 2.21), but Newton then failed at QSEL = 1 (ac, ss_cold).
+   Reverted; the legs' L stay, listed with the Q rows.
+32. **Damping against beta (attempt 1 on F3).** Symptom: Q = 2 is 1.85 with hbt wcs and 2.06
+   with bcs at tt (hand runs). Cause: the expander copies' base currents on K1 and K2, about
+   18/beta of damping. Tried: a beta-tracking leg, four npn units at 2 If whose base current
+   is copied 1:6 into Idc1: the spread fell from 0.056 to 0.017 of damping, but its base line
+   is a 250 MOhm node, which stopped the transient step at a QSEL edge (ac with a ring-down,
+   tt). Reverted with note 30.
+33. **Newton and the QSEL = 1 operating point.** Symptom: "source stepping failed", then the
+   transient fallback (ac at QSEL 1, every corner with the re-sized circuit; tt 70 C with the
+   first cut). Causes found: at reltol 1e-4 Newton cycles even from the circuit's own solution
+   (it converges at 1e-3 with the same AC to 5 digits); with ideal level shifters or an ideal
+   VDDL detector it converges (hand runs, ff_hot): the shifter latches' outputs need guesses;
+   and `reset` does not evaluate a .nodeset's parameter again, so a deck that alters QSEL
+   keeps the first guesses. Not closed: the first cut's sizes converge at every corner; the
+   nodesets and reltol were left as they were.
+34. **The IHP switch starved the HP output.** Symptom: HP at 4.3 If after the wake-up at
+   ss_cold (wake, ss_cold: the post voided the settling figure). Cause: an NMOS series switch
+   (gate PDN) had 1.45 - 0.75 V of drive at 0 C. Fix: a PMOS switch, gate PD.
+35. **Bias lines slow at the wake-up (R13).** Symptom: bias on 256 us at tt, 416 us at 10 nA
+   (wake, chk_wake_10n). Fix: wake_seq's KICK (release to rise 2) drives about 1 to 3 uA into
+   the diodes of IREF, NTB, PT and PTB; bias on 87 us at tt, 84 at ss_cold, 89 at ff_hot
+   (wake). At If = 10 nA LP is still 2.09% off at READY (chk_wake_10n, tt): the boosted
+   equilibrium is not the normal one there, and after BOOST ends the filter's envelope (about
+   210 us at 10 nA) has 7 clocks to settle.
+36. **Collector rail (F7, R5).** Symptom: VBC +0.1 V on QI at tt (vbc) and VCE up to 1.486 V
+   at the ff_hot wake-up. Fix: a bleed of If on VHC and a PMOS bypass of its diode from rise 12
+   (wake_seq's RAIL). VBC of QI and QC is now below 0 V; the largest is Q2S at 0 V by
+   construction (+0.5 mV tt, +3.2 mV ff_hot, vbc), and +38 mV at 100 nA, ss_cold; VCE 1.31 V at ff_hot
+   (vce).
