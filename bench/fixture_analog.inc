@@ -23,9 +23,6 @@ CHP ihp 0 1p
 VPDN pd_n_s 0 {vdd_logic*pdn}
 RPDN pd_n_s pd_n 1k
 VBST boost 0 {vdd_logic*boost}
-* start-up drive done, collector rail bypassed: as a finished wake-up leaves them
-VKCK kick 0 0
-VRAIL rail 0 {vdd_logic*pdn}
 VQS qsel_s 0 {vdd_logic*qsel}
 RQS qsel_s qsel_int 1k
 VT3 qt3_s 0 {vdd_logic*tb3}
@@ -36,7 +33,7 @@ VT1 qt1_s 0 {vdd_logic*tb1}
 RT1 qt1_s qt1 1k
 VT0 qt0_s 0 {vdd_logic*tb0}
 RT0 qt0_s qt0 1k
-XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int kick rail qt3 qt2 qt1 qt0 por_n
+XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int qt3 qt2 qt1 qt0 por_n
 + minilog_analog
 * op guesses (tt values; design notes 12)
 .nodeset v(iref)=0.473 v(xdut.pt)=0.927 v(xdut.ptb)=0.927 v(xdut.ntb)=0.473 v(xdut.vh)=1.5 v(xdut.vhc)=1.0
@@ -49,8 +46,6 @@ XDUT vdda 0 vddl iin iref ilp ibp ihp pd_n boost qsel_int kick rail qt3 qt2 qt1 
 .nodeset v(xdut.xdet.vab)=0 v(xdut.xdet.nr)={vdd_logic} v(por_n)={vdd_logic}
 .nodeset v(xdut.xlpd.enb)=0 v(xdut.xlpd.nq)={vdd_logic} v(xdut.xlpd.inb)={vdd_logic*(1-pdn)} v(xdut.xlpd.n1)=0
 .nodeset v(xdut.xlbs.enb)=0 v(xdut.xlbs.nq)={vdd_logic} v(xdut.xlbs.inb)={vdd_logic*(1-boost)} v(xdut.xlbs.n1)=0
-.nodeset v(xdut.xlkk.enb)=0 v(xdut.xlkk.nq)={vdd_logic} v(xdut.xlkk.inb)={vdd_logic} v(xdut.xlkk.n1)=0
-.nodeset v(xdut.xlrl.enb)=0 v(xdut.xlrl.nq)={vdd_logic} v(xdut.xlrl.inb)={vdd_logic*(1-pdn)} v(xdut.xlrl.n1)=0
 .nodeset v(xdut.xlqs.enb)=0 v(xdut.xlqs.nq)={vdd_logic} v(xdut.xlqs.inb)={vdd_logic*(1-qsel)} v(xdut.xlqs.n1)=0
 .nodeset v(xdut.xlt3.enb)=0 v(xdut.xlt3.nq)={vdd_logic} v(xdut.xlt3.inb)={vdd_logic*(1-tb3)} v(xdut.xlt3.n1)=0
 .nodeset v(xdut.xlt2.enb)=0 v(xdut.xlt2.nq)={vdd_logic} v(xdut.xlt2.inb)={vdd_logic*(1-tb2)} v(xdut.xlt2.n1)=0

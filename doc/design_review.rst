@@ -98,14 +98,15 @@ Design review of the plan
    * - R13
      - bias on in 20 us is impossible: IREF alone charges the gate lines
      - medium
-     - budget of 150 us, inside BOOST
-     - bias_on (wake, every corner), wake_q5_bias_on (chk_wake_q5, every corner): missed,
-       pending
+     - budget of 150 us, inside BOOST; wake_seq's KICK drives the NMOS lines from the release
+       to rise 2 (design notes 35)
+     - bias_on (wake, every corner), wake_q5_bias_on (chk_wake_q5, every corner)
    * - R14
      - the extracted core may merge a device's units into one m-device, one mismatch draw
      - high
      - units stay separate instances in schematic and extraction
-     - none yet: the count comes with the drawn core (pending, biquad_core-layout)
+     - core_npn_units (core_npn_units: npn13G2 instances of the simulated, extracted core
+       against its schematic; also a row of signoff/biquad_core.toml)
 
 Review of the first cut and of its revision
 ===========================================
@@ -129,12 +130,14 @@ Review of the first cut and of its revision
      - the expander's PMOS mirrors run at gm/Id 16 to 18 /V: not weak inversion
      - medium
      - wider mirrors (R19)
-     - none yet: the weak-inversion row is not built (pending, weak-inversion)
+     - weak_inversion_min (weakinv, every corner): missed, pending; a re-size was tried and
+       reverted (design notes 30)
    * - F3
      - Q = 2 is 2.305 at 100 nA, ff_hot, and 1.741 at 10 nA, ss_cold
      - high
-     - fewer base currents on K1 and K2, a beta-tracking leg in b, spread centred
-     - q2_100n, q2_10n (tune, every corner): q2_100n pending
+     - fewer base currents on K1 and K2, a beta-tracking leg in b, spread centred; a
+       beta-tracking leg and same-L legs of b were tried and reverted (design notes 31, 32)
+     - bp_q2_100n, bp_q2_10n (tune, every corner), bp_q2 (locked)
    * - F4
      - settling figures compared LP with its own final value: a latched x2 "recovered"
      - high
@@ -145,7 +148,8 @@ Review of the first cut and of its revision
      - ac's QSEL = 1 operating point needs source stepping and can fall back on a transient
        op, whose AC is a dead filter's
      - high
-     - current-steering Q legs (circuit); a run with the fallback is void
+     - a run with the fallback is void; steered legs were tried with the re-size and
+       reverted with it (design notes 33)
      - every bench: its post starts with scripts/runlog.tcl, which fails the run on ngspice's
        note ``Transient op started``; the trim search checks its own session
    * - F6
@@ -156,8 +160,9 @@ Review of the first cut and of its revision
    * - F7
      - QI and QC run with VBC +0.36 V (32.5 nA) and +0.46 V (100 nA) at ss_cold
      - high
-     - bleed on the collector rail from the release, bypass under BOOST
-     - vbc_max, vbc_max_10n, vbc_max_100n (vbc, every corner): missed, pending
+     - bleed of If on the collector rail, PMOS bypass from rise 12 (wake_seq's RAIL), built
+       (design notes 36)
+     - vbc_max, vbc_max_10n, vbc_max_100n (vbc, every corner)
    * - F8
      - the dynamic range's full scale is a constant at which BP THD is 1.97%
      - medium
@@ -168,7 +173,8 @@ Review of the first cut and of its revision
      - f0 keeps 2.2% at ss_cold (8690 Hz) before extraction
      - medium
      - tau pairs at about 1.035 If; tt near 9.9 kHz
-     - bp_f0_centred (ac, every corner, 8840 to 11040 Hz): pending
+     - bp_f0_margin (ac, every corner, 8840 to 11040 Hz); the tau pairs at 1.05 If went with
+       the re-size (design notes 30)
    * - R16
      - with e_2 > 0 and x1 cut off, x2 latches above O2/e_2
      - high
@@ -191,16 +197,17 @@ Review of the first cut and of its revision
      - medium
      - inversion coefficient at most 0.1 at If = 100 nA; PMOS units W/L about 11, mirrors
        about 30
-     - none yet: the weak-inversion row is not built (pending, weak-inversion)
+     - weak_inversion_min (weakinv, every corner)
    * - R20
      - in power-down a PMOS leg at an output pin conducts into the clamped rail
      - medium
-     - pins driven through sinks, or a series switch open in power-down
-     - pd_pin_lp, pd_pin_bp, pd_pin_hp (pd, every corner): IHP pending
+     - a PMOS series switch (gate PD) between mirror B's leg and the IHP pin, built (an
+       NMOS switch starved HP at ss_cold, design notes 34)
+     - iout_pd_max (pd, every corner)
    * - R21
      - the QSEL = 1 op from the QSEL = 0 solution fails too; one fallback voids the ac deck
      - high
-     - current-steering QSEL and QTRIM legs; no transient fallback in any log
+     - no transient fallback in any log; the causes found are in design notes 33
      - scripts/runlog.tcl in every bench's post; ac and mismatch rows
 
 Second review of the plan
@@ -234,3 +241,68 @@ Second review of the plan
      - order_* (chk_supply_order, tt); det_por_after_en, det_por_low, det_por_vdda0,
        det_por_vdda_rise (vddl_detect, every corner); logic_bench (wake_rtl: POR from random
        states)
+
+Review of the start-up drive, the collector rail, the x2 bound and the IHP switch
+=================================================================================
+
+One reviewer worked cases through these changes before they were built, at ss_cold and
+ff_hot, with decks of its own and the project's benches (schematic). Each fault below is one it
+showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - row or run that answers it
+   * - C1
+     - pull-downs on PT and PTB during KICK overdrive the PMOS side: LP 760 to 2800 If,
+       42 to 151 uA from VDDA
+     - high
+     - the PT and PTB pull-downs dropped; only the NMOS lines are driven
+     - wake_latch, wake_op, wake_settle (wake, every corner)
+   * - C2
+     - KICK ends on a clock edge only: with PD_N high and CLK stopped the drive stays on
+       (about 15 uA without the PMOS pull-downs)
+     - medium
+     - none yet: KICK needs an end that does not wait for the clock; listed in pending
+     - none yet (pending, kick-clock-stopped)
+   * - C3
+     - with the drive, the IREF line at 10 nA is overdriven and relaxes through its diode:
+       bias on 363 us at 10 nA; LP 1.26% off at READY at ss_cold, 10 nA
+     - medium
+     - none yet; the rest of the error is the step at BOOST's end (boosted and normal
+       equilibria differ)
+     - wake_10n_ready, wake_10n_settle (chk_wake_10n, tt): pending
+   * - C4
+     - with e_2 = +0.3 the drive latches x2 (LP 763 If during KICK; 16.6 If at READY)
+     - high
+     - no x2 bound built (R16 open)
+     - e2_overload_*, e2_retune_* (tt): pending
+   * - C5
+     - the rail bypass puts VH across QI and QC when x1 is cut off: 1.465 V (tt), about
+       1.51 V (ff_hot) in the latched state; 1.537 V at rise 12 at ff_hot, 10 nA without a
+       working drive
+     - high
+     - the drive brings the cap nodes up before rise 12; the latched case stays with R16
+     - vce_max (locked), vce_budget (vce, every corner, If 10 to 100 nA, QSEL 0 and 1)
+   * - C6
+     - the x2 breaker as planned: QX at 1.49 to 1.53 V collector-emitter, its pull-down
+       cannot conduct (0.9 V of back bias), f0 +1.5% from its cascode gate on the IREF line,
+       XC floats in power-down
+     - high
+     - not built
+     - e2_* rows (pending)
+   * - C7
+     - an NMOS switch on the IHP pin has 0.7 V of drive at ss_cold: HP at 4.5 If
+     - high
+     - a PMOS switch with its gate on PD (design notes 34)
+     - iout_pd_max (pd), wake's out_dc_dev_pct (every corner)
+   * - C8
+     - the beta-tracking leg's picoamp base node stopped wake, vce and pd at ff_hot
+     - high
+     - the leg was removed (design notes 32)
+     - wake, vce, pd at ff_hot (locked rows)

@@ -19,12 +19,12 @@ WAKE_OBJDIR    := $(WAKE_BUILD)/wake_seq_cosim_obj_dir
 WAKE_MODEL     := $(WAKE_BUILD)/wake_seq_cosim.model.sp
 WAKE_VL_STAMP  := $(WAKE_BUILD)/vlnggen.args
 
-# Synthesis check: no latch; 12 flops (sync1, sync2, cnt[4:0], qsel1, READY, RAIL,
+# Synthesis check: no latch; 11 flops (sync1, sync2, cnt[4:0], qsel1, READY,
 # BOOST, QSEL_INT), each with an active-low asynchronous clear.
 WAKE_YS        := read_verilog -sv $(WAKE_RTL); synth -top wake_seq; \
                   select -assert-none t:$$_DLATCH* t:$$dlatch*; \
-                  select -assert-count 12 t:$$_DFF*; \
-                  select -assert-count 12 t:$$_DFF*_PN0*
+                  select -assert-count 11 t:$$_DFF*; \
+                  select -assert-count 11 t:$$_DFF*_PN0*
 
 # Verilator through vlnggen: lint warnings are errors; two build jobs.
 WAKE_VL_ARGS   := --build-jobs 2 -Wall --top-module wake_seq_cosim
@@ -106,7 +106,7 @@ wake-lint:
 	mkdir -p $(WAKE_BUILD)
 	$(VERILATOR) --lint-only -Wall --top-module wake_seq_cosim $(WAKE_WRAP) $(WAKE_RTL)
 	$(YOSYS) -q -l $(WAKE_BUILD)/yosys.log -p '$(WAKE_YS)'
-	@echo "wake-lint: clean, 12 flops with asynchronous clear, no latch"
+	@echo "wake-lint: clean, 11 flops with asynchronous clear, no latch"
 
 wake-clean:
 	rm -rf $(WAKE_BUILD)

@@ -9,23 +9,19 @@ module wake_seq (
     input  wire POR_N,    // 0 = power-on reset from the VDDL detector
     output logic READY,   // filter settled
     output logic BOOST,   // bias boost for a fast start
-    output logic QSEL_INT, // Q selection seen by the filter
-    output logic KICK,    // start-up drive of the bias lines
-    output logic RAIL     // collector rail bypass closed
+    output logic QSEL_INT // Q selection seen by the filter
 );
 
   // event rises, counted from the release of clear (timing table: tests/wake_seq/README.md)
   localparam int RISE_QSEL = 10;
   localparam int RISE_BOOST_END = 21;
   localparam int RISE_READY = 28;
-  localparam int RISE_RAIL = 12;
 
   // A flop that changes at rise n sees the count left by rise n - 1,
   // which is n - 3.
   localparam logic [4:0] CNT_QSEL = 5'(RISE_QSEL - 3);  // 7
   localparam logic [4:0] CNT_BOOST_END = 5'(RISE_BOOST_END - 3);  // 18
   localparam logic [4:0] CNT_LAST = 5'(RISE_READY - 3);  // 25
-  localparam logic [4:0] CNT_RAIL = 5'(RISE_RAIL - 3);  // 9
 
   // Both clear sources are active low; either one holds every flop cleared.
   wire clr_n = PD_N & POR_N;
@@ -64,17 +60,6 @@ module wake_seq (
   always_ff @(posedge CLK or negedge clr_n) begin
     if (!clr_n) BOOST <= 1'b0;
     else BOOST <= sync1 && (cnt < CNT_BOOST_END);
-  end
-
-  // KICK: from the release of clear to rise 2, before any clock edge can
-  // register it, so it is the clear gated by sync2 (no glitch: sync2 only
-  // rises while clr_n is high and clears with it).
-  assign KICK = clr_n & ~sync2;
-
-  // RAIL: registered; high from rise 12, inside BOOST, until clear.
-  always_ff @(posedge CLK or negedge clr_n) begin
-    if (!clr_n) RAIL <= 1'b0;
-    else if (cnt >= CNT_RAIL) RAIL <= 1'b1;
   end
 
   // Q selection.  Q is held at 2 until rise 10, inside BOOST: switching Q

@@ -26,6 +26,9 @@ namespace eval trim {
     variable DECAY_MAX 0.5
     # the least early ringing, as a fraction of the step, that counts as a response
     variable RING_MIN 0.05
+    # the ops run at reltol 1e-3: at 1e-4 Newton cycled on leakage-level logic nodes even from
+    # the circuit's own solution; the AC is the same to 5 digits
+    variable OP_OPTION "option reltol=1e-3"
     # a node within this of 0, VDDA or VDDL counts as a logic level (volts)
     variable RAIL_TOL 0.02
 }
@@ -114,19 +117,14 @@ proc trim::next {runs} {
 # Each evaluation (a "job": code, QSEL) takes two kinds of ngspice session on the same sample:
 #   aux_N_*.sp  short sessions of their own find the operating point at that code and QSEL
 #               (op; print all > op_N.txt), with the fixture's nodesets first (trim::aux_op)
-#   trim.sp     the one long session: alterparam of every node's nodeset parameter to
-#               op_N.txt and of trim and qsel; reset; the analysis (AC, or AC and the
-#               transient at QSEL 1)
-# The long session's op starts on its own solution, so Newton converges at once, whatever the
-# short session needed. This matters: where Newton, gmin and source stepping fail, ngspice's
-# transient operating point (optran) leaves a state whose AC is wrong (sample 2 of an earlier
-# circuit at QSEL 1: Q 1.9 from AC, 5.2 from the ringing of the transient, 5.4 from AC after
-# this polish); nodesets carried from one code to the next pin the logic levels to the old
-# code, where every op method then failed (samples 6, 11, 13, 14, 20); and logic nodes left
-# free made the polished op fail (13 of 30 samples). The step after each analysis checks that
-# no transient operating point ran in the long session (trim.log), else the run fails.
-# A seed draws the same sample in every session (op of a short session and of the long one at
-# code 0: equal within 0.4 uV), and every measured figure comes from the long session.
+#   meas_N.sp   the measuring session: literal nodesets at op_N.txt, the code and QSEL; the
+#               op by Newton, then the analysis (AC, or AC and the transient at QSEL 1)
+# This matters: where Newton, gmin and source stepping fail, ngspice's transient operating
+# point (optran) leaves a state whose AC is wrong (sample 2 of an earlier circuit at QSEL 1:
+# Q 1.9 from AC, 5.2 from the ringing of the transient, 5.4 from AC after this polish); a
+# transient operating point in a measuring session fails the run.
+# A seed draws the same sample in every session (op of a short session and of the measuring
+# one at code 0: equal within 0.4 uV), and every measured figure comes from a measuring one.
 
 proc trim::read_lines {file} {
     set fh [open $file r]
@@ -167,31 +165,6 @@ proc trim::op_values {file} {
     return $out
 }
 
-# Times ngspice started a transient operating point so far in the long session (its notes go
-# to stderr, unbuffered, so trim.log holds them all when a step runs).
-proc trim::optran_count {} {
-    set n 0
-    foreach line [read_lines trim.log] {
-        if {[string match "*Transient op started*" $line]} { incr n }
-    }
-    return $n
-}
-
-proc trim::ctl {lines} {
-    return "*ng_script\n.control\n[join $lines \n]\n.endc\n"
-}
-
-proc trim::load_state {} {
-    set fh [open state.txt r]
-    set s [read $fh]
-    close $fh
-    return $s
-}
-
-proc trim::save_state {s} {
-    write_file state.txt $s
-}
-
 # The short session of job n: the operating point at code and qsel into op_n.txt. First with
 # the fixture's nodesets alone; where every op method fails there (3 of 30 samples at QSEL 1),
 # again with nodesets at the last job's node voltages off the rails (the logic levels, which
@@ -199,6 +172,7 @@ proc trim::save_state {s} {
 proc trim::aux_op {body n code qsel {prev ""}} {
     global env
     variable RAIL_TOL
+    variable OP_OPTION
     set tries [list none]
     if {$prev ne ""} { lappend tries analog all }
     foreach try $tries {
@@ -214,7 +188,7 @@ proc trim::aux_op {body n code qsel {prev ""}} {
         }
         set tag aux_${n}_$try
         write_file $tag.sp [join [concat $body $ns [control_head] [list \
-            "alterparam trim=$code" "alterparam qsel=$qsel" "reset" "op" \
+            "alterparam trim=$code" "alterparam qsel=$qsel" "reset" $OP_OPTION "op" \
             "print all > op_$n.txt" ".endc" ".end"]] \n]\n
         file delete op_$n.txt
         if {![catch {exec ngspice -b $tag.sp >& $tag.log}] && [file exists op_$n.txt]
@@ -226,62 +200,39 @@ proc trim::aux_op {body n code qsel {prev ""}} {
           ([join $tries {, }]); see aux_${n}_*.log"
 }
 
-# Step K of the long session: checks and measures the job just analysed, then starts the
-# next one (its short session, then stepK.ctl for the long one), or writes an empty stepK.ctl.
-proc trim::step {k} {
+# The measuring session of job n: literal nodesets at the job's op, the code and QSEL set
+# as in the short sessions, Newton from there, then the AC (and at QSEL 1 the R9
+# transient). A transient operating point in it fails the run.
+proc trim::measure_job {body n code qsel vals} {
+    variable OP_OPTION
     variable AC_Q2
     variable AC_Q5
     variable TRAN
-    set s [load_state]
-    set out step$k.ctl
-    set job [dict get $s job]
-    if {$job ne ""} {
-        lassign $job n code qsel count
-        if {[optran_count] != $count} {
-            fail "job $n (code $code, QSEL $qsel): the op on its own solution did not converge\
-                  (ngspice fell back on a transient operating point)"
-        }
-        if {$qsel == 0} {
-            dict lappend s runs [list $code [lindex [peak ac_$n.dat] 0] $n]
-        } else {
-            dict set s done 1
-        }
-        dict set s job ""
-    }
-    if {[dict get $s done]} {
-        save_state $s
-        write_file $out [ctl [list "echo trim step $k: nothing more"]]
-        return
-    }
-    set pairs {}
-    foreach r [dict get $s runs] { lappend pairs [lrange $r 0 1] }
-    lassign [next $pairs] move code
-    set qsel [expr {$move eq "run" ? 0 : 1}]
-    set n [expr {[dict get $s jobs] + 1}]
-    if {$n == 1 && [file exists op_1.txt]} {
-        set vals [op_values op_1.txt]
-    } else {
-        set vals [aux_op [dict get $s body] $n $code $qsel op_[expr {$n - 1}].txt]
-    }
-    set lines [list "echo trim step $k: job $n, code $code, QSEL $qsel"]
-    set i 0
-    foreach name [dict get $s nodes] {
-        if {![dict exists $vals $name]} { fail "op_$n.txt has no node $name" }
-        lappend lines "alterparam ns$i=[dict get $vals $name]"
-        incr i
-    }
-    lappend lines "alterparam trim=$code" "alterparam qsel=$qsel" "reset"
+    set ns {}
+    dict for {name v} $vals { lappend ns ".nodeset v($name)=$v" }
+    set lines [concat $body $ns [control_head] [list "alterparam trim=$code" \
+                   "alterparam qsel=$qsel" "reset" $OP_OPTION]]
     if {$qsel == 0} {
         lappend lines $AC_Q2 "let ibp = mag(i(vbp))" "wrdata ac_$n.dat ibp"
     } else {
         lappend lines $AC_Q5 "let ibp = mag(i(vbp))" "wrdata ac_q5.dat ibp" \
             $TRAN "let ibp = -i(vbp)" "wrdata tran_q5.dat ibp"
-        dict set s final $code
     }
-    dict set s jobs $n
-    dict set s job [list $n $code $qsel [optran_count]]
-    save_state $s
-    write_file $out [ctl $lines]
+    lappend lines "echo trim job finished" ".endc" ".end"
+    write_file meas_$n.sp [join $lines \n]\n
+    if {[catch {exec ngspice -b meas_$n.sp >& meas_$n.log} msg opts]} {
+        fail "job $n (code $code, QSEL $qsel): ngspice failed; see meas_$n.log"
+    }
+    set bad {}
+    foreach line [read_lines meas_$n.log] {
+        if {[regexp {^(Error|ERROR)\b|aborted|Transient op started} $line]} { lappend bad $line }
+    }
+    if {[llength $bad]} {
+        fail "job $n (code $code, QSEL $qsel): [join [lrange $bad 0 3] {; }] (see meas_$n.log)"
+    }
+    if {[lsearch -exact [read_lines meas_$n.log] "trim job finished"] < 0} {
+        fail "job $n (code $code, QSEL $qsel): the session did not finish; see meas_$n.log"
+    }
 }
 
 # ------------------------------------------------------------------ the decks
@@ -332,49 +283,37 @@ proc trim::main {} {
         [file normalize $env(SIGNOFF_HEADER)] [file normalize $env(SIGNOFF_NETLIST)] \
         $env(SIGNOFF_VDD) $env(SIGNOFF_VDD_LOGIC)]
     cd $dir
-    foreach f [glob -nocomplain ac_*.dat op_*.txt aux_*.sp aux_*.log step*.ctl tran_q5.dat \
-                   state.txt nodeset.inc trim.sp trim.log] {
+    foreach f [glob -nocomplain ac_*.dat op_*.txt aux_*.sp aux_*.log meas_*.sp meas_*.log \
+                   tran_q5.dat] {
         file delete $f
     }
 
     # Job 1's short session: the circuit's node names and their voltages at code 0, QSEL 0.
-    set vals [aux_op $body 1 0 0]
-    set nodes [dict keys $vals]
-    set lines {}
-    set i 0
-    foreach name $nodes {
-        lappend lines ".param ns$i=[dict get $vals $name]" ".nodeset v($name)=\{ns$i\}"
-        incr i
-    }
-    write_file nodeset.inc \
-        "* each node's nodeset as a parameter, set by the steps' alterparam\n[join $lines \n]\n"
-    save_state [dict create body $body nodes $nodes runs {} job "" jobs 0 done 0 final ""]
-
-    # The long session: every measured analysis of the sample.
-    set lines [concat $body [list ".include $dir/nodeset.inc"] [control_head]]
-    for {set k 1} {$k <= 6} {incr k} {
-        lappend lines "shell tclsh $script step $k" "source step$k.ctl"
-    }
-    lappend lines "echo trim deck finished" ".endc" ".end"
-    write_file trim.sp [join $lines \n]\n
-    if {[catch {exec ngspice -b trim.sp >& trim.log} msg opts]} {
-        fail "ngspice failed ([dict get $opts -errorcode]); see $dir/trim.log"
-    }
-    set log [read_lines trim.log]
-    set bad {}
-    foreach line $log {
-        if {[regexp {^(Error|ERROR)\b|aborted|^trim step [0-9]+ failed} $line]} {
-            lappend bad $line
+    # Each job: its short sessions find the op (trim::aux_op), then a fresh session of its own
+    # polishes it by Newton from literal nodesets at that op and runs the analysis
+    # (trim::measure_job). A long session that reset between jobs kept the first job's
+    # nodesets (reset does not evaluate a .nodeset's parameter again), and Newton then failed
+    # at a new code (design notes).
+    set runs {}
+    set prev ""
+    set code ""
+    for {set n 1} {$n <= 6} {incr n} {
+        set pairs {}
+        foreach r $runs { lappend pairs [lrange $r 0 1] }
+        lassign [next $pairs] move c
+        set qsel [expr {$move eq "run" ? 0 : 1}]
+        puts stderr "trim job $n: code $c, QSEL $qsel"
+        set vals [aux_op $body $n $c $qsel $prev]
+        measure_job $body $n $c $qsel $vals
+        if {$qsel == 0} {
+            lappend runs [list $c [lindex [peak ac_$n.dat] 0] $n]
+            set prev op_$n.txt
+        } else {
+            set code $c
+            break
         }
     }
-    if {[llength $bad]} { fail "ngspice: [join [lrange $bad 0 4] {; }] (see $dir/trim.log)" }
-    if {[lsearch -exact $log "trim deck finished"] < 0} {
-        fail "the deck did not finish; see $dir/trim.log"
-    }
-    set s [load_state]
-    if {![dict get $s done]} { fail "the search did not reach its QSEL 1 runs in 6 steps" }
-    set code [dict get $s final]
-    set runs [dict get $s runs]
+    if {$code eq ""} { fail "the search did not reach its QSEL 1 run in 6 jobs" }
     set pairs {}
     foreach r $runs { lappend pairs [lrange $r 0 1] }
     if {[next $pairs] ne [list done $code]} { fail "the runs ($pairs) do not end at code $code" }
@@ -415,17 +354,8 @@ proc trim::ring {ts ys w} {
 # ------------------------------------------------------------------ entry
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] == 2 && [lindex $argv 0] eq "step"} {
-        set k [lindex $argv 1]
-        if {[catch {trim::step $k} msg]} {
-            # ngspice goes on; the driver reads this line in trim.log and fails the run
-            puts "trim step $k failed: $msg"
-            exit 1
-        }
-        exit 0
-    }
     if {[llength $argv] != 0} {
-        puts stderr "usage: tclsh scripts/trim_search.tcl   (or: step K, from the deck)"
+        puts stderr "usage: tclsh scripts/trim_search.tcl"
         exit 2
     }
     if {[catch {trim::main} msg]} {

@@ -11,8 +11,7 @@
 * (loop-node phase, base currents), which centres Q on 2.0 and 5.0 at tt (design notes).
 *   O1 = (2 - 1.5 b) If into S1 (its b part from legs switched by the same bits), O2 = 1.5 If out of S2, O3 = 1.5 If out of IHP (R1)
 * Logic inputs are 1.5 V levels: PDN (1 = active) and PD, Q/QB, T0..T3 and complements.
-.subckt bias IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB T0 T0B T1 T1B T2 T2B T3 T3B KCKB
-+ RLB VDDA VSS
+.subckt bias IREF PT PTB NTB VH VHC S1 S2 IHP B K1 PDN PD Q QB T0 T0B T1 T1B T2 T2B T3 T3B VDDA VSS
 * ---- reference: diode-connected NMOS unit at the IREF pin (bench source, never VDDA).
 * The pin is the NMOS gate line of every sink, tau and offsets alike (NT in the other
 * blocks), so all sinks come up together with IREF.
@@ -84,12 +83,6 @@ XMHC VH PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 * start at VSS, and a rail at VDDA put 1.5 V across those npn (vce bench, design notes).
 XMHL VHC VHC VH VDDA sg13_hv_pmos w=40u l=1u ng=1 m=1
 XMHCC VHC PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1
-* bleed of If from the power-down release, so the diode drops enough at the first clocks
-* while the cap nodes are still low (VCE at the wake-up, R5)
-XMHB VHC IREF VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
-* bypass of the diode from rise 12 (RAIL, inside BOOST) until power-down: in operation the
-* rail sits at VH, so QI and QC keep VBC below 0 V at every corner (F7)
-XMHY VHC RLB VH VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 * ---- start-up: with IREF a bench current there is no zero-current state to leave: the
 * IREF line (about 4 pF of weak-inversion gate) charges from IREF alone, then PT, then NTB and
 * PTB in that order (bias_on_us in the wake bench). A gate-capacitor kick at the power-down
@@ -98,11 +91,4 @@ XMHY VHC RLB VH VDDA sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 * ---- power-down: IREF clamped below 0.1 V (R6), gate lines cut to their off rail
 XMCIR IREF PD VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMCPT PT PDN VDDA VDDA sg13_hv_pmos w=2u l=0.5u ng=1 m=1
-* ---- start-up drive while KICK is high (release of power-down to rise 2): about 0.8 to
-* 1.2 uA into the diodes of the NMOS lines IREF and NTB, which clamp them a little above their
-* final voltage; PT and PTB follow through their NMOS feeds, so shift and sink currents stay
-* in ratio (pull-downs on PT and PTB overdrove the PMOS side: LP at 760 to 2800 If, design
-* review). When KICK falls the excess leaves through the diodes (R13).
-XMSKR IREF KCKB VH VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
-XMSKN NTB KCKB VH VDDA sg13_hv_pmos w=1u l=10u ng=1 m=1
 .ends bias

@@ -10,7 +10,7 @@
 .include wake_seq_cosim.sp
 .subckt minilog_biquad VDDA VSS VDDL IIN IREF ILP IBP IHP QSEL QTRIM3 QTRIM2 QTRIM1 QTRIM0
 + CLK PD_N READY
-XA VDDA VSS VDDL IIN IREF ILP IBP IHP PD_N BOOST QSEL_INT KICK RAIL QTRIM3 QTRIM2 QTRIM1 QTRIM0 POR_N
+XA VDDA VSS VDDL IIN IREF ILP IBP IHP PD_N BOOST QSEL_INT QTRIM3 QTRIM2 QTRIM1 QTRIM0 POR_N
 + minilog_analog
-XW CLK PD_N QSEL POR_N READY BOOST QSEL_INT KICK RAIL VDDL VSS wake_seq_cosim
+XW CLK PD_N QSEL POR_N READY BOOST QSEL_INT VDDL VSS wake_seq_cosim
 .ends minilog_biquad

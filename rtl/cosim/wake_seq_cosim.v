@@ -4,7 +4,7 @@
 
 module wake_seq_cosim (
     input  wire [3:0] in,  // {POR_N, QSEL, PD_N, CLK}
-    output wire [4:0] out  // {RAIL, KICK, QSEL_INT, BOOST, READY}
+    output wire [2:0] out  // {QSEL_INT, BOOST, READY}
 );
 
   wake_seq u_seq (
@@ -14,9 +14,7 @@ module wake_seq_cosim (
       .POR_N   (in[3]),
       .READY   (out[0]),
       .BOOST   (out[1]),
-      .QSEL_INT(out[2]),
-      .KICK    (out[3]),
-      .RAIL    (out[4])
+      .QSEL_INT(out[2])
   );
 
 endmodule

@@ -10,7 +10,7 @@ vpd pd_n 0 pwl(0 0 50u 0 50.01u {vdd_logic})
 vqsel qsel 0 pwl(0 0 140u 0 140.01u {vdd_logic})
 vpor por_n 0 pwl(0 0 20u 0 20.01u {vdd_logic})
 
-xseq clk pd_n qsel por_n ready boost qsel_int kick rail vddl 0 wake_seq_cosim
+xseq clk pd_n qsel por_n ready boost qsel_int vddl 0 wake_seq_cosim
 + vth={vdd_logic/2} vhi={vdd_logic}
 
 .control

@@ -10,7 +10,7 @@ module wake_seq_tb;
   localparam int N_SEEDS = 24;  // POR cases, seeds 1..N_SEEDS
 
   logic CLK = 1'b0, PD_N = 1'b1, QSEL = 1'b0, POR_N = 1'b1;
-  wire READY, BOOST, QSEL_INT, KICK, RAIL;
+  wire READY, BOOST, QSEL_INT;
 
   wake_seq dut (
       .CLK(CLK),
@@ -19,9 +19,7 @@ module wake_seq_tb;
       .POR_N(POR_N),
       .READY(READY),
       .BOOST(BOOST),
-      .QSEL_INT(QSEL_INT),
-      .KICK(KICK),
-      .RAIL(RAIL)
+      .QSEL_INT(QSEL_INT)
   );
 
   // ---------------------------------------------------------------- clock
@@ -46,7 +44,6 @@ module wake_seq_tb;
   integer rises = 0;
   integer r_ready_up, r_boost_up, r_boost_dn, r_qsel_up, r_qsel_dn;
   integer n_ready_up, n_boost_up, n_qsel_up;  // edges seen since reset
-  integer r_kick_up, r_kick_dn, r_rail_up, n_kick_up, n_rail_up;
 
   always @(posedge CLK) rises = rises + 1;
   always @(posedge READY) begin
@@ -63,15 +60,6 @@ module wake_seq_tb;
     n_qsel_up = n_qsel_up + 1;
   end
   always @(negedge QSEL_INT) r_qsel_dn = rises;
-  always @(posedge KICK) begin
-    r_kick_up = rises;
-    n_kick_up = n_kick_up + 1;
-  end
-  always @(negedge KICK) r_kick_dn = rises;
-  always @(posedge RAIL) begin
-    r_rail_up = rises;
-    n_rail_up = n_rail_up + 1;
-  end
 
   task automatic reset_marks;
     rises = 0;
@@ -83,11 +71,6 @@ module wake_seq_tb;
     n_ready_up = 0;
     n_boost_up = 0;
     n_qsel_up = 0;
-    r_kick_up = -1;
-    r_kick_dn = -1;
-    r_rail_up = -1;
-    n_kick_up = 0;
-    n_rail_up = 0;
   endtask
 
   // ---------------------------------------------------------------- report
@@ -117,8 +100,7 @@ module wake_seq_tb;
   endtask
 
   function automatic bit outs_clear();
-    return READY === 1'b0 && BOOST === 1'b0 && QSEL_INT === 1'b0 && KICK === 1'b0 &&
-        RAIL === 1'b0;
+    return READY === 1'b0 && BOOST === 1'b0 && QSEL_INT === 1'b0;
   endfunction
 
   function automatic bit state_clear();
@@ -155,12 +137,6 @@ module wake_seq_tb;
     check({name, " qsel"}, qsel ? (r_qsel_up == 10 && n_qsel_up == 1) : (n_qsel_up == 0),
           $sformatf("QSEL = %b: QSEL_INT up at rise %0d, %0d rises",
                     qsel, r_qsel_up, n_qsel_up));
-    check({name, " kick"}, r_kick_up == 0 && r_kick_dn == 2 && n_kick_up == 1 && KICK === 1'b0,
-          $sformatf("KICK up at rise %0d, down at rise %0d, %0d rises", r_kick_up, r_kick_dn,
-                    n_kick_up));
-    check({name, " rail"}, r_rail_up == 12 && n_rail_up == 1 && RAIL === 1'b1,
-          $sformatf("RAIL up at rise %0d, %0d rises, RAIL = %b at rise 40", r_rail_up,
-                    n_rail_up, RAIL));
   endtask
 
   // --------------------------------------------------------------- cases
@@ -245,12 +221,9 @@ module wake_seq_tb;
     // Wake with CLK still stopped: nothing moves until CLK returns.
     wake();
     #(5 * TCLK);
-    // KICK is the released clear until rise 2, so it holds while CLK is stopped.
-    check("4c released, clk stopped",
-          READY === 1'b0 && BOOST === 1'b0 && QSEL_INT === 1'b0 && RAIL === 1'b0 &&
-          KICK === 1'b1 && rises == 0,
-          $sformatf("RBQ = %b%b%b KICK %b RAIL %b 5 periods after PD_N rise, %0d rises",
-                    READY, BOOST, QSEL_INT, KICK, RAIL, rises));
+    check("4c released, clk stopped", outs_clear() && rises == 0,
+          $sformatf("RBQ = %b%b%b 5 periods after PD_N rise, %0d rises",
+                    READY, BOOST, QSEL_INT, rises));
     align(5000.0);
     clk_run = 1'b1;
     wait_rises(40);

@@ -29,7 +29,7 @@ the datasheet are not built yet (signoff/pending).
    biquad_core = both compressors, both integrators and the multiplier (the block to be drawn)
    IREF ──► bias: IREF line (NMOS sinks), PT line (PMOS sources), BOOST lines PTB/NTB,
             offsets O1..O3, b legs (QSEL, QTRIM), header rails VH/VHC, power-down
-   CLK, PD_N, QSEL ──► wake_seq (1.2 V) ──► READY, BOOST, QSEL_INT, KICK, RAIL ──► level_shifter x9 ──► 1.5 V
+   CLK, PD_N, QSEL ──► wake_seq (1.2 V) ──► READY, BOOST, QSEL_INT ──► level_shifter x7 ──► 1.5 V
    VDDL ──► vddl_detect: forces power-down, BOOST 0, Q = 2, QTRIM 0 while VDDL is absent; POR_N
 ```
 
@@ -116,14 +116,14 @@ note `Transient op started`; the trim search fails on the same note in its own s
 | PD_N | VDDL logic | 0 = power down | asynchronous; its rise starts the wake-up |
 | READY | VDDL logic out | | rises on the 28th CLK rise after PD_N rises; falls with PD_N |
 
-minilog_analog, the macro less wake_seq, adds BOOST, QSEL_INT, KICK and RAIL (wake_seq's outputs) as inputs
+minilog_analog, the macro less wake_seq, adds BOOST and QSEL_INT (wake_seq's outputs) as inputs
 and POR_N (the VDDL detector's reset of wake_seq) as an output. wake_seq's timing, clock by
 clock, is in tests/wake_seq/README.md.
 
 ## Bench conditions
 
 bench/fixture_top.inc (minilog_biquad with wake_seq) and bench/fixture_analog.inc
-(minilog_analog, with BOOST 0, KICK 0, RAIL = PD_N and QSEL_INT = qsel as a finished wake-up
+(minilog_analog, with BOOST 0 and QSEL_INT = qsel as a finished wake-up
 leaves them):
 
 - IREF: PTAT, If(T) = ifnom T / 300.15 K (32.5 nA at 27 C) from the bench supply VBN; IIN: DC

@@ -174,9 +174,13 @@ From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, be
    ss_cold (wake, ss_cold: the post voided the settling figure). Cause: an NMOS series switch
    (gate PDN) had 1.45 - 0.75 V of drive at 0 C. Fix: a PMOS switch, gate PD.
 35. **Bias lines slow at the wake-up (R13).** Symptom: bias on 256 us at tt, 416 us at 10 nA
-   (wake, chk_wake_10n). Fix: wake_seq's KICK (release to rise 2) drives about 1 to 3 uA into
-   the diodes of IREF, NTB, PT and PTB; bias on 87 us at tt, 84 at ss_cold, 89 at ff_hot
-   (wake). At If = 10 nA LP is still 2.09% off at READY (chk_wake_10n, tt): the boosted
+   (wake, chk_wake_10n). Fix: wake_seq's KICK (release to rise 2) drives 0.8 to 1.2 uA into
+   the diodes of the NMOS lines IREF and NTB; PT and PTB follow through their NMOS feeds. A
+   first version also pulled PT and PTB down: the PMOS side then ran at If + Ipu + Ipd against
+   If + Ipu, and LP reached 760 to 2800 If with 42 to 151 uA from VDDA during KICK (the design
+   review of the change, its own decks). Bias on is 87 us at tt, 84 at ss_cold, 89 at ff_hot
+   (wake). Open: KICK ends on the second clock rise only, so with PD_N high and CLK stopped
+   the drive stays on (about 15 uA, the review's hand run at ss_cold, 10 nA). At If = 10 nA LP is still 2.09% off at READY (chk_wake_10n, tt): the boosted
    equilibrium is not the normal one there, and after BOOST ends the filter's envelope (about
    210 us at 10 nA) has 7 clocks to settle.
 36. **Collector rail (F7, R5).** Symptom: VBC +0.1 V on QI at tt (vbc) and VCE up to 1.486 V

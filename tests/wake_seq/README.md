@@ -2,9 +2,7 @@
 
 `rtl/wake_seq.sv` sequences the filter out of power-down: a bias boost for
 20 clocks, the Q selection let through from clock 10, and READY on the 28th
-clock; KICK drives the bias lines from the release to the second clock, and RAIL closes the
-collector rail's bypass from clock 12.  Logic supply VDDL = 1.2 V, sg13g2_stdcell, 12 flops,
-no latch.
+clock.  Logic supply VDDL = 1.2 V, sg13g2_stdcell, 11 flops, no latch.
 
 ## Timing
 
@@ -14,16 +12,13 @@ taken at rise 2, and every event moves one rise later).
 
 | event | rise | cause |
 | --- | --- | --- |
-| KICK rises | 0 | with the release of clear (clear gated by sync2, no flop) |
 | sync1 = 1 | 1 | release synchroniser, stage 1 |
-| sync2 = 1, BOOST rises, KICK falls | 2 | stage 2; BOOST samples sync1 as sync2 does |
+| sync2 = 1, BOOST rises | 2 | stage 2; BOOST samples sync1 as sync2 does |
 | QSEL_INT starts to follow QSEL | 10 | Q held at 2 until then |
-| RAIL rises | 12 | registered; high until clear |
 | BOOST falls | 21 | BOOST is high for clocks 1 to 20 |
 | READY rises | 28 | stays high until clear |
 
 - Clear = !PD_N | !POR_N is asynchronous: every flop clears without a clock.
-- KICK stays high while CLK is stopped with PD_N high (the start-up drive then stays on).
 - QSEL goes through two flops (qsel1, then QSEL_INT): a QSEL change before
   rise k shows at rise k + 1.  A QSEL held from the start shows at rise 10.
 - The count saturates at 25 (left by rise 27): READY cannot fall, the
