@@ -98,9 +98,10 @@ Design review of the plan
    * - R13
      - bias on in 20 us is impossible: IREF alone charges the gate lines
      - medium
-     - budget of 150 us, inside BOOST; wake_seq's KICK drives the NMOS lines from the release
-       to rise 2 (design notes 35)
-     - bias_on (wake, every corner), wake_q5_bias_on (chk_wake_q5, every corner)
+     - budget of 150 us, inside BOOST; a start-up drive (wake_seq's KICK) gave 87 us and was
+       removed, since it broke the mismatch samples' operating points (design notes 35)
+     - bias_on (wake, every corner), wake_q5_bias_on (chk_wake_q5, every corner): missed,
+       pending
    * - R14
      - the extracted core may merge a device's units into one m-device, one mismatch draw
      - high
@@ -149,7 +150,8 @@ Review of the first cut and of its revision
        op, whose AC is a dead filter's
      - high
      - a run with the fallback is void; steered legs were tried with the re-size and
-       reverted with it (design notes 33)
+       reverted with it; the trim search measures each job in a fresh session (design notes
+       33)
      - every bench: its post starts with scripts/runlog.tcl, which fails the run on ngspice's
        note ``Transient op started``; the trim search checks its own session
    * - F6
@@ -160,9 +162,9 @@ Review of the first cut and of its revision
    * - F7
      - QI and QC run with VBC +0.36 V (32.5 nA) and +0.46 V (100 nA) at ss_cold
      - high
-     - bleed of If on the collector rail, PMOS bypass from rise 12 (wake_seq's RAIL), built
-       (design notes 36)
-     - vbc_max, vbc_max_10n, vbc_max_100n (vbc, every corner)
+     - bleed on the collector rail and a bypass from rise 12: tried and removed, since without
+       the start-up drive the bypass put 1.545 V across QI at ff_hot, 10 nA (design notes 36)
+     - vbc_max, vbc_max_10n, vbc_max_100n (vbc, every corner): missed, pending
    * - F8
      - the dynamic range's full scale is a constant at which BP THD is 1.97%
      - medium
@@ -262,14 +264,14 @@ showed.
      - pull-downs on PT and PTB during KICK overdrive the PMOS side: LP 760 to 2800 If,
        42 to 151 uA from VDDA
      - high
-     - the PT and PTB pull-downs dropped; only the NMOS lines are driven
+     - the PT and PTB pull-downs dropped; the whole drive was removed later (design notes 35)
      - wake_latch, wake_op, wake_settle (wake, every corner)
    * - C2
      - KICK ends on a clock edge only: with PD_N high and CLK stopped the drive stays on
        (about 15 uA without the PMOS pull-downs)
      - medium
-     - none yet: KICK needs an end that does not wait for the clock; listed in pending
-     - none yet (pending, kick-clock-stopped)
+     - the drive was removed; a new one needs an end that does not wait for the clock
+     - bias_on (pending)
    * - C3
      - with the drive, the IREF line at 10 nA is overdriven and relaxes through its diode:
        bias on 363 us at 10 nA; LP 1.26% off at READY at ss_cold, 10 nA
@@ -287,7 +289,7 @@ showed.
        1.51 V (ff_hot) in the latched state; 1.537 V at rise 12 at ff_hot, 10 nA without a
        working drive
      - high
-     - the drive brings the cap nodes up before rise 12; the latched case stays with R16
+     - the bypass was removed with the drive (design notes 36); the first cut's rail stays
      - vce_max (locked), vce_budget (vce, every corner, If 10 to 100 nA, QSEL 0 and 1)
    * - C6
      - the x2 breaker as planned: QX at 1.49 to 1.53 V collector-emitter, its pull-down

@@ -4,15 +4,15 @@ A hard macro for an IHP SG13G2 sensor-interface chip: a current-mode, Class A, l
 universal biquad in the Kerwin-Huelsman-Newcomb structure. Two state-space log-domain lossy
 integrators (npn13G2 translinear loops on 20 pF cap_cmim capacitors) with their loss cancelled by
 translinear feedback give low-pass, band-pass and high-pass output currents with
-f0 = If / (2 pi C n VT), 8.7 to 10.5 kHz over the corners (Results) from a 32.5 nA PTAT reference, Q = 2 or 5 (QSEL) and a
-4-bit damping trim (QTRIM). It draws 0.81 uA from 1.5 V when active and 0.62 nA at most when
-powered down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
+f0 = If / (2 pi C n VT), 8.65 to 10.49 kHz over the corners (Results) from a 32.5 nA PTAT
+reference, Q = 2 or 5 (QSEL) and a 4-bit damping trim (QTRIM). It draws 0.81 uA from 1.5 V when
+active and 0.81 nA at most when powered down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
 32.768 kHz clock.
 
-This is the first cut: every block in transistors (schematic level), the sequencer, a bench
-for every row of the specification, the sign-off in CI, and the drawn core (Drawn core), which
-every row now simulates as extracted. The behavioural model, the sequencer's OpenROAD flow and
-the datasheet are not built yet (signoff/pending).
+Every block is in transistors, with the sequencer, a bench for every row of the
+specification, the sign-off in CI, and the drawn core (Drawn core), which every row simulates
+as extracted. The behavioural model, the sequencer's OpenROAD flow and the datasheet are not
+built yet; the rows that the circuit still misses, with their reasons, are in signoff/pending.
 
 ## Block diagram
 
@@ -39,30 +39,52 @@ HP = p^2 LP with p = s tau.
 
 ## Results
 
-From `signoff run signoff/minilog_biquad.toml` in CI's run of `.ci/run` on a clean clone of
-commit 9d25c66 (2026-12-25), copied from the run's spec/table.md: the locked rows only. The
-project's own rows (project checks, review runs, support blocks, budgets) are in
-signoff/checks.toml, signoff/review.toml, signoff/blocks.toml and signoff/minilog_biquad.toml;
-those that miss are in signoff/pending. Every row is judged at tt,
-ss_cold and ff_hot (the mismatch row: 30 fixed-seed samples at tt, each trimmed by the trim
-search) on the schematic, before the core was drawn. "Worst" is the value nearest its limit.
+From `signoff run signoff/minilog_biquad.toml` of commit 7e11f34 (2026-12-25, on this machine,
+8 cores), copied from the run's spec/table.md: the locked rows, then the project's rows named
+for the corners, the If range and the drawn core. Every row simulates the extracted
+biquad_core with the other blocks as schematics; signoff marks such rows "on the schematic"
+because those blocks are not drawn. Every row is judged at tt, ss_cold and ff_hot unless its
+corners say otherwise (the mismatch rows: 30 fixed-seed samples at tt). "Worst" is the value
+nearest its limit. Rows missed or not measured stand in signoff/pending with their reasons;
+the project's other rows (checks, review runs, support blocks) are in spec/table.md of the
+run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 2: 10 kHz within 15% | at least 8500, at most 11500 | 8690 | Hz | ss_cold | 8690 | 10545 | met on the schematic |
-| f0 at If = 100 nA over f0 at If = 10 nA | at least 9, at most 11 | 9.8618 |  | ss_cold | 9.8618 | 9.9032 | met on the schematic |
-| Band-pass Q set to 2 | at least 1.7, at most 2.3 | 2.2127 |  | ff_hot | 1.8417 | 2.2127 | met on the schematic |
-| Band-pass Q set to 2, fixed-seed mismatch run at typical, every sample | at least 1.7, at most 2.3 | 2.0936 |  | tt sample 21 | 1.9066 | 2.0936 | met on the schematic |
-| Low-pass THD at 1 kHz, sinusoid of 0.5 If on DC If | at most 1 | 0.35906 | % | ss_cold | 0.3431 | 0.35906 | met on the schematic |
-| Active current from the 1.5 V supply, bench currents excluded | at most 2 | 0.81114 | uA | tt | 0.81114 | 0.81114 | met on the schematic |
-| Power-down current from the 1.5 V supply | at most 50 | 0.62248 | nA | ff_hot | 0.45611 | 0.62248 | met on the schematic |
-| Ready rises 28 clocks after power-down is released (transistors with the logic) | at least 28, at most 28 | 28 | clocks | tt | 28 | 28 | met on the schematic |
-| Low-pass output within 1% of its final value when ready rises | at most 1 | 0.13179 | % | ff_hot | 0.0092422 | 0.13179 | met on the schematic |
-| The behavioural model's f0 against the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
-| Largest collector-emitter voltage of any npn13G2, active and powered down | at most 1.5 | 1.486 | V | ff_hot | 1.1643 | 1.486 | met on the schematic |
-| Band-pass dynamic range from .noise (stretch) | at least 45 | 40.487 | dB | tt | 40.487 | 40.487 | missed on the schematic (stretch) |
-| Band-pass Q set to 5, within 20% (stretch) | at least 4, at most 6 | 6.9879 |  | ff_hot | 3.987 | 6.9879 | missed on the schematic (stretch) |
-| wake_seq's Icarus testbench: failed cases | at most 0 | 0 |  | tt | 0 | 0 | met |
+| bp_f0: Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 2: 10 kHz within 15% | at least 8500, at most 11500 | 8651.7 | Hz | ss_cold | 8651.7 | 10491 | met on the schematic |
+| f0_tuning_ratio: f0 at If = 100 nA over f0 at If = 10 nA | at least 9, at most 11 | 9.8699 |  | ss_cold | 9.8699 | 9.9037 | met on the schematic |
+| bp_q2: Band-pass Q set to 2 | at least 1.7, at most 2.3 | 2.1845 |  | ff_hot | 1.822 | 2.1845 | met on the schematic |
+| bp_q2_mismatch: Band-pass Q set to 2, fixed-seed mismatch run at typical, every sample | at least 1.7, at most 2.3 |  |  |  |  |  | not measured |
+| lp_thd: Low-pass THD at 1 kHz, sinusoid of 0.5 If on DC If | at most 1 | 0.35933 | % | ss_cold | 0.34335 | 0.35933 | met on the schematic |
+| idd_active: Active current from the 1.5 V supply, bench currents excluded | at most 2 | 0.81112 | uA | tt | 0.81112 | 0.81112 | met on the schematic |
+| idd_pd: Power-down current from the 1.5 V supply | at most 50 | 0.80601 | nA | ff_hot | 0.63699 | 0.80601 | met on the schematic |
+| wake_clocks: Ready rises 28 clocks after power-down is released (transistors with the logic) | at least 28, at most 28 | 28 | clocks | tt | 28 | 28 | met on the schematic |
+| wake_settle: Low-pass output within 1% of its final value when ready rises | at most 1 | 0.80587 | % | tt | 0.28803 | 0.80587 | met on the schematic |
+| model_f0: The behavioural model's f0 against the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
+| vce_max: Largest collector-emitter voltage of any npn13G2, active and powered down | at most 1.5 | 1.472 | V | ff_hot | 1.1343 | 1.472 | met on the schematic |
+| bp_dynamic_range: Band-pass dynamic range from .noise (stretch) | at least 45 | 40.549 | dB | tt | 40.549 | 40.549 | missed on the schematic (stretch) |
+| bp_q5: Band-pass Q set to 5, within 20% (stretch) | at least 4, at most 6 | 6.6972 |  | ff_hot | 3.8883 | 6.6972 | missed on the schematic (stretch) |
+| q5_stability: Q set to 5 after the trim: each fixed-seed sample's ringing decays at least 100 times over its window (the filter's stability) | at most 0.01 |  |  |  |  |  | not measured |
+| logic_bench: wake_seq's self-checking bench and reset test: failed cases | at most 0 | 0 |  | tt | 0 | 0 | met |
+| logic_setup_slack: wake_seq through the stock OpenROAD flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| logic_hold_slack: wake_seq through the stock OpenROAD flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| logic_route_drc: wake_seq through the stock OpenROAD flow: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| bp_f0_margin: Band-pass f0 at nominal If with room for extraction: 8840 to 11040 Hz (R15) | at least 8840, at most 11040 | 8651.7 | Hz | ss_cold | 8651.7 | 10491 | missed on the schematic |
+| bp_q2_10n: Band-pass Q set to 2 at If = 10 nA (F3) | at least 1.7, at most 2.3 | 1.7248 |  | ss_cold | 1.7248 | 2.1096 | met on the schematic |
+| bp_q2_100n: Band-pass Q set to 2 at If = 100 nA (F3) | at least 1.7, at most 2.3 | 2.2765 |  | ff_hot | 1.8722 | 2.2765 | met on the schematic |
+| vbc_max: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, nominal If, QSEL 0 and 1: at most 0 V (F7; the lower bound is the supply) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
+| vbc_max_10n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 10 nA: at most 0 V (F7) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
+| vbc_max_100n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 100 nA: at most 0 V (F7) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
+| vce_budget: Largest collector-emitter voltage of any npn13G2 over every state, If 10 to 100 nA, QSEL 0 and 1: the architecture's budget (design review, R5, F6) | at most 1.45 | 1.472 | V | ff_hot | 1.1343 | 1.472 | missed on the schematic |
+| weak_inversion_min: Every hv current source in weak inversion (inversion coefficient at most 0.1): gm/Id at If = 100 nA over the same device's gm/Id at a hundredth of its current, the least over all devices | at least 0.85 | 0.4427 |  | ss_cold | 0.4427 | 0.4514 | missed on the schematic |
+| iout_pd_max: Largest ILP, IBP or IHP current in power-down with the pins at 0.75 V (design review, R20) | at most 1 | 0.048508 | nA | ff_hot | 0.035513 | 0.048508 | met on the schematic |
+| bias_on: Bias on: from PD_N's rise until the IREF line stays within 2 mV of its final value (design review, R13) | at most 150 | 315.3 | us | ss_cold | 193.15 | 315.3 | missed on the schematic |
+| wake_q5_settle: Wake-up at QSEL 1: LP within 0.5% of its final value at READY and after (F1) | at most 0.5 | 4.7278 | % | ss_cold | 3.9798 | 4.7278 | missed on the schematic |
+| wake_10n_settle: Wake-up at If = 10 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 51.45 | % | tt | 51.45 | 51.45 | missed on the schematic |
+| wake_100n_settle: Wake-up at If = 100 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 0.011801 | % | tt | 0.011801 | 0.011801 | met on the schematic |
+| core_npn_units: npn13G2 units of the schematic missing as separate instances in the simulated core (R14) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| lub_violations: LU.b: N+ diffusion areas outside NWell with any portion beyond 20 um of a substrate tie (P+ diffusion with contact and Metal1), drawn core | at most 0 | 0 |  | tt | 0 | 0 | met |
+| wide_space_violations: Wide-line spacing on the drawn core, over parallel runs above 1 um: Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um; Metal1 to Metal5 0.6 um where width and run pass 10 um; TopMetal2 5 um beside lines wider than 5 um over runs above 50 um | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 ## Use
 
@@ -141,8 +163,8 @@ leaves them):
 
 | bench | deck | what it prints |
 |---|---|---|
-| ac | bench/ac.sp | band-pass f0 and Q at QSEL 0 and 1 (locked rows; bp_f0_centred) |
-| tune | bench/tune.sp | f0 and Q at If = 100 nA and 10 nA, their f0 ratio |
+| ac | bench/ac.sp | band-pass f0 and Q at QSEL 0 and 1 (locked rows; bp_f0_margin) |
+| tune | bench/tune.sp | f0 and Q at If = 100 nA and 10 nA, their f0 ratio (f0_tuning_ratio; bp_q2_10n, bp_q2_100n) |
 | thd | bench/thd.sp | LP THD at 1 kHz with m = 0.5 after 6 ms; the least output currents in If |
 | idle, pd | bench/idle.sp, bench/pd.sp | I(VDDA) active (1.5 to 2 ms) and in power-down with IIN and IREF applied; pin currents in power-down |
 | wake | bench/wake.sp | wake-up at QSEL 0: ready_clocks, lp_settle_pct, bias_on_us, the final state |
@@ -153,7 +175,10 @@ leaves them):
 | chk_* | bench/checks/ | the project checks: wake-up at QSEL 1 and at If 10 and 100 nA, VDDA before VDDL, power-down inside a wake-up and with CLK stopped, overload, QSEL changed while active, e_2 = +0.3 and e_b = +0.07 emulated |
 | rev_* | bench/review/ | the design review's runs: operating point (R1), IIN capacitance (R2), headroom (R3), BP THD (R4), noise shares (R12) |
 | mismatch | scripts/trim_search.tcl | one fixed-seed sample a run, trimmed by the trim search |
-| wake_rtl | make wake-rtl-figures | wake_seq's Icarus test as figures |
+| wake_rtl | make wake-rtl-figures | wake_seq's Icarus test as figures (logic_bench) |
+| weakinv | bench/weakinv.tcl | gm/Id of every hv current source at If = 100 nA over its own at a hundredth of the current, from replicas at the same W, L, VDS and VSB; the least (weak_inversion_min) |
+| layout_rules | scripts/layout_rules.py | LU.b and the wide-line spacings on build/layout/biquad_core.gds (lub_violations, wide_space_violations) |
+| core_npn_units | bench/core_npn_units.tcl | npn13G2 instances of the simulated core against its schematic (R14) |
 
 The settling posts (bench/post/wake.tcl, bench/checks/post/recover.tcl,
 bench/checks/post/supply_order.tcl) read the deck's final window and its own operating point
@@ -186,8 +211,8 @@ that every device lies within 20 um of a tie (LU.a, LU.b).
 
 `signoff run signoff/biquad_core.toml` signs the core off alone: DRC (the kit's KLayout deck),
 LVS (Magic, netgen), PEX, the npn13G2 unit count (core_npn_units, R14) and a planted open on
-T2 (tests/faults). On the extracted core at tt, ac gives f0 9499.9 Hz, Q 1.9905 and Q5 4.9322
-(schematic 9561.5 Hz, 2.0017, 5.0165); the loop nodes carry 38 to 58 fF of wiring, over the
+T2 (tests/faults). On the extracted core, `signoff sim signoff/minilog_biquad.toml ac --corner tt`
+gives f0 9499.9 Hz, Q 1.9905 and Q5 4.9322 (with --schematic 9561.5 Hz, 2.0017, 5.0165); the loop nodes carry 38 to 58 fF of wiring, over the
 plan's 20 fF (signoff/pending).
 
 ## Layout of the repository
@@ -202,4 +227,3 @@ plan's 20 fF (signoff/pending).
 | tests/ | known-answer tests (meas, trim, vce_pairs.tcl), wake_seq's testbench, the suite runner; tests/cases holds the inputs the project writes for them |
 | signoff/ | the configuration and its rows, the locked limits (a copy of the shared lock) and pending |
 | doc/ | design notes (each failure met, its cause and fix), the design review table (design_review.rst), the layout picture |
-| layout/ | the drawn core: a Magic Tcl script and the picture's generator |

@@ -163,28 +163,31 @@ From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, be
    is a 250 MOhm node, which stopped the transient step at a QSEL edge (ac with a ring-down,
    tt). Reverted with note 30.
 33. **Newton and the QSEL = 1 operating point.** Symptom: "source stepping failed", then the
-   transient fallback (ac at QSEL 1, every corner with the re-sized circuit; tt 70 C with the
-   first cut). Causes found: at reltol 1e-4 Newton cycles even from the circuit's own solution
-   (it converges at 1e-3 with the same AC to 5 digits); with ideal level shifters or an ideal
-   VDDL detector it converges (hand runs, ff_hot): the shifter latches' outputs need guesses;
-   and `reset` does not evaluate a .nodeset's parameter again, so a deck that alters QSEL
-   keeps the first guesses. Not closed: the first cut's sizes converge at every corner; the
-   nodesets and reltol were left as they were.
+   transient fallback (ac at QSEL 1 with the re-sized circuit; mismatch samples at their QSEL 1
+   job on the extracted core). Causes found: at reltol 1e-4 Newton cycles even from the
+   circuit's own solution (at 1e-3 it converges, the AC the same to 5 digits); with ideal level
+   shifters or an ideal VDDL detector it converges (hand runs, ff_hot), so the shifter latches
+   and the detector's leakage-level nodes are part of it; and `reset` does not evaluate a
+   .nodeset's parameter again, so the trim search's long session kept its first job's
+   guesses. Fix (partial): the trim search runs each job's analysis in a fresh session from
+   literal nodesets at that job's op, at reltol 1e-3. Open: where the short sessions reach the
+   QSEL = 1 op only by the transient fallback, Newton fails from it too (2 of 3 samples,
+   mismatch, tt); KLU for those ops made it worse (4 of 4 failed).
 34. **The IHP switch starved the HP output.** Symptom: HP at 4.3 If after the wake-up at
    ss_cold (wake, ss_cold: the post voided the settling figure). Cause: an NMOS series switch
-   (gate PDN) had 1.45 - 0.75 V of drive at 0 C. Fix: a PMOS switch, gate PD.
-35. **Bias lines slow at the wake-up (R13).** Symptom: bias on 256 us at tt, 416 us at 10 nA
-   (wake, chk_wake_10n). Fix: wake_seq's KICK (release to rise 2) drives 0.8 to 1.2 uA into
-   the diodes of the NMOS lines IREF and NTB; PT and PTB follow through their NMOS feeds. A
-   first version also pulled PT and PTB down: the PMOS side then ran at If + Ipu + Ipd against
-   If + Ipu, and LP reached 760 to 2800 If with 42 to 151 uA from VDDA during KICK (the design
-   review of the change, its own decks). Bias on is 87 us at tt, 84 at ss_cold, 89 at ff_hot
-   (wake). Open: KICK ends on the second clock rise only, so with PD_N high and CLK stopped
-   the drive stays on (about 15 uA, the review's hand run at ss_cold, 10 nA). At If = 10 nA LP is still 2.09% off at READY (chk_wake_10n, tt): the boosted
-   equilibrium is not the normal one there, and after BOOST ends the filter's envelope (about
-   210 us at 10 nA) has 7 clocks to settle.
-36. **Collector rail (F7, R5).** Symptom: VBC +0.1 V on QI at tt (vbc) and VCE up to 1.486 V
-   at the ff_hot wake-up. Fix: a bleed of If on VHC and a PMOS bypass of its diode from rise 12
-   (wake_seq's RAIL). VBC of QI and QC is now below 0 V; the largest is Q2S at 0 V by
-   construction (+0.5 mV tt, +3.2 mV ff_hot, vbc), and +38 mV at 100 nA, ss_cold; VCE 1.31 V at ff_hot
-   (vce).
+   (gate PDN) had 1.45 - 0.75 V of drive at 0 C. Fix: a PMOS switch, gate PD; IHP in
+   power-down 0.049 nA at ff_hot (pd).
+35. **Bias lines slow at the wake-up (R13, attempt 1).** Symptom: bias on 256 us at tt, 416 us
+   at 10 nA (wake, chk_wake_10n). Tried: a wake_seq output KICK (release to rise 2) driving
+   about 1 uA into the diodes of IREF and NTB: bias on 87 us at tt, 84 at ss_cold, 89 at
+   ff_hot (wake), LP 2.09% off at READY at 10 nA (chk_wake_10n, tt, from 48%). A first version
+   also pulled PT and PTB down and drove LP to 760 to 2800 If with 42 to 151 uA from VDDA
+   (design review of the change). Removed: with the two pull-up devices on the lines, the
+   mismatch samples' operating points failed (0 of 3 samples, mismatch, tt; 2 of 2 without
+   them), and KICK had no end with CLK stopped.
+36. **Collector rail (F7, R5, attempt 1).** Symptom: VBC +0.1 V on QI at tt (vbc), VCE up to
+   1.486 V at the ff_hot wake-up. Tried: a bleed of If on VHC and a PMOS bypass of its diode
+   from rise 12 (a wake_seq output RAIL): VBC of QI and QC below 0 V (the largest, Q2S, at 0 V
+   by construction: +0.5 mV tt, +3.2 mV ff_hot), VCE 1.31 V at ff_hot with the start-up drive
+   (vce). Removed with the drive: without it the bypass closes before the cap nodes are up at
+   10 nA and put 1.545 V across QI at ff_hot (vce), over the locked 1.5 V.
