@@ -126,7 +126,8 @@ Review of the first cut and of its revision
        only tt was checked
      - high
      - boosted equilibrium equal to the normal one at every corner; BOOST may end in steps
-     - wake_q5_settle (chk_wake_q5, every corner, 0.5%): missed at tt, pending
+     - wake_q5_settle (chk_wake_q5, every corner, 0.5%): missed at every corner on the
+       extracted core (4.0 to 4.7%), pending
    * - F2
      - the expander's PMOS mirrors run at gm/Id 16 to 18 /V: not weak inversion
      - medium
