@@ -248,9 +248,9 @@ Second review of the plan
 Review of the start-up drive, the collector rail, the x2 bound and the IHP switch
 =================================================================================
 
-One reviewer worked cases through these changes before they were built, at ss_cold and
-ff_hot, with decks of its own and the project's benches (schematic). Each fault below is one it
-showed.
+One reviewer worked cases through the plan of these changes at ss_cold and ff_hot, in copies
+of the netlists of its own and with the project's benches (schematic), while a first version
+was built beside it. Each fault below is one it showed.
 
 .. list-table::
    :header-rows: 1
