@@ -58,8 +58,8 @@ Design review of the plan
      - power-down with IIN and IREF still flowing: about 0.65 uA through a Darlington
      - high
      - hv clamps on IIN and IREF, gate lines cut and clamped, caps and emitters to VSS
-     - idd_pd (locked; the pd bench keeps IIN and IREF applied), pd_pin_lp, pd_pin_bp,
-       pd_pin_hp (pd, every corner)
+     - idd_pd (locked; the pd bench keeps IIN and IREF applied), iout_pd_max (pd, every
+       corner)
    * - R7
      - wake-up at Q = 5 or If = 10 nA: LP 2 to 7% off at READY
      - high

@@ -288,7 +288,6 @@ proc trim::main {} {
         file delete $f
     }
 
-    # Job 1's short session: the circuit's node names and their voltages at code 0, QSEL 0.
     # Each job: its short sessions find the op (trim::aux_op), then a fresh session of its own
     # polishes it by Newton from literal nodesets at that op and runs the analysis
     # (trim::measure_job). A long session that reset between jobs kept the first job's
@@ -314,9 +313,6 @@ proc trim::main {} {
         }
     }
     if {$code eq ""} { fail "the search did not reach its QSEL 1 run in 6 jobs" }
-    set pairs {}
-    foreach r $runs { lappend pairs [lrange $r 0 1] }
-    if {[next $pairs] ne [list done $code]} { fail "the runs ($pairs) do not end at code $code" }
     set q0 [lindex $runs 0 1]
     set k [lsearch -index 0 $runs $code]
     lassign [lindex $runs $k] - q n

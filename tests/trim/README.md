@@ -31,10 +31,11 @@ code (architecture, Budgets; design review, R9 and R11):
 The code kept is the measured one whose Q lies nearest 2 (bp_q). With that code at QSEL 1: an
 AC run gives bp_q5_trimmed, and a 2 ms transient with a step of 0.1 If on IIN at 0.1 ms gives
 q5_decay_ratio, the half peak-to-peak of IBP over 1.6 to 2.0 ms against 0.2 to 0.6 ms.
-Every analysis of a sample runs in one long ngspice session (trim.sp), each code an
-alterparam/reset there, which keeps the sample's mismatch draw; short sessions only find the
-operating point that starts each analysis. The run fails when the long session's log holds
-ngspice's `Transient op started`. Prints bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed,
+Each code and QSEL (a job) takes short sessions that find its operating point (aux_N_*.sp)
+and a measuring session of its own (meas_N.sp) that starts Newton from that point's node
+voltages as literal nodesets and runs the analysis; a seed keeps the sample's mismatch draw in
+every session. The run fails when a measuring session's log holds ngspice's
+`Transient op started`. Prints bp_q, bp_q_untrimmed, qtrim_code, bp_q5_trimmed,
 q5_stable, q5_decay_ratio, ac_runs, bp_f0_hz.
 
 ## The sign of the code (checked in the circuit)
