@@ -9,6 +9,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+* looser reltol for the ops (1e-3, the QSEL 1 op 2e-3): at the config's 1e-4 Newton cycles on
+* the QSEL 1 op at some corners (design notes); reset restores 1e-4, so it is set again
+option reltol=1e-3
 op
 ac dec 200 1k 100k
 let ibp = mag(i(vbp))
@@ -17,6 +20,7 @@ let ihp = mag(i(vhp))
 wrdata ac_q2.dat ibp ilp ihp
 alterparam qsel=1
 reset
+option reltol=2e-3
 op
 ac dec 400 3k 30k
 let ibp = mag(i(vbp))

@@ -2,8 +2,8 @@
 minilog-biquad: the project's review table
 ==========================================
 
-Each finding of the design review (R1 to R21, F1 to F8) and each case of the second review of
-the plan, with its failing case, its severity, the fix or the reason for none, and the row
+Each finding of the design review (R1 to R21, F1 to F8), each case of the second review of
+the plan and each fault found after the sign-off, with its failing case, its severity, the fix or the reason for none, and the row
 that answers it. Every row is a [[spec]] row of signoff/minilog_biquad.toml or of the files it
 includes (checks.toml: the project checks; review.toml: the review runs; blocks.toml: the
 support blocks), judged by ``signoff run signoff/minilog_biquad.toml``; a row that misses
@@ -175,9 +175,9 @@ Review of the first cut and of its revision
    * - R15
      - f0 keeps 2.2% at ss_cold (8690 Hz) before extraction
      - medium
-     - tau pairs at about 1.035 If; tt near 9.9 kHz
-     - bp_f0_margin (ac, every corner, 8840 to 11040 Hz); the tau pairs at 1.05 If went with
-       the re-size (design notes 30)
+     - tau pairs at 1.02 If (design notes 41); a larger ratio takes the QSEL 1 wake-up at
+       ff_hot over 1% at READY
+     - bp_f0_margin (ac, every corner, 8840 to 11040 Hz): 8824 Hz at ss_cold, pending
    * - R16
      - with e_2 > 0 and x1 cut off, x2 latches above O2/e_2
      - high
@@ -309,3 +309,21 @@ was built beside it. Each fault below is one it showed.
      - high
      - the leg was removed (design notes 32)
      - wake, vce, pd at ff_hot (locked rows)
+
+Faults found after the sign-off
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - row or run that answers it
+   * - S1
+     - f0 at QSEL 1 8486.6 Hz at ss, 70 C (limit 8500); judged at QSEL 0 only
+     - high
+     - tau pairs at 1.02 If: 8656.4 Hz (design notes 37 to 41)
+     - bp_f0_q5 (locked; ac, every corner, 0 and 70 C)

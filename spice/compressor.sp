@@ -1,7 +1,7 @@
 * compressor: summing node S, log diode, and a level shift of VBE(If) up to T,
 * the base line of its integrator (Frey's state-space log-domain cell).
 *   V(S) = n VT ln(in/Is4),  V(T) = V(S) + n VT ln(If/Is4)
-* The shift diode QF injects If into S; MCN sinks the same If from the same tau line,
+* The shift diode QF injects the tau current into S; MCN sinks the same from the tau line,
 * so QU carries in alone. A mismatch of the two only moves the DC of in, never the
 * transfer function (the cell is linear in the currents).
 * PT, NT: bias gate lines (If); PTB, NTB: the BOOST legs' own copies of them, so that the
@@ -24,18 +24,20 @@ XQF1 T T S VSS npn13G2 Nx=1 selft=0
 XQF2 T T S VSS npn13G2 Nx=1 selft=0
 XQF3 T T S VSS npn13G2 Nx=1 selft=0
 XQF4 T T S VSS npn13G2 Nx=1 selft=0
-* shift current If from the PMOS tau line (unit W/L = 4, W L = 100 um^2)
-XMSH T PT VDDA VDDA sg13_hv_pmos w=20.3u l=5u ng=1 m=1
-* cancels the shift diode's emitter current at S (NMOS tau unit W/L = 2, W L = 200 um^2)
-XMCN S NT VSS VSS sg13_hv_nmos w=20u l=10u ng=1 m=1
+* shift current from the PMOS tau line, W 1.02 x 20.3u: the tau pairs run 2% above If, which
+* lifts f0 by 2% (design notes)
+XMSH T PT VDDA VDDA sg13_hv_pmos w=20.71u l=5u ng=1 m=1
+* cancels the shift diode's emitter current at S: 1.02 x the 20u/10u unit by L (9.75u), since
+* a wider device splits into narrow fingers that carry less per W
+XMCN S NT VSS VSS sg13_hv_nmos w=20u l=9.75u ng=1 m=1
 * BOOST legs: 7 units each, switched by the same BOOST edge. The PMOS leg is 6.88 x W, not
 * 7 x W: T sits 50 mV higher in BOOST (VSD 0.36 V), and the smaller leg keeps shift = sink
 * at tt in BOOST, so the boosted equilibrium is the normal one (design notes).
 * The switches sit on the supply side, so their channel charge lands on the legs' sources and
 * not on S or T (a drain-side switch kicked T by about 100 mV at the BOOST edge).
-XMSH7 T PTB TB VDDA sg13_hv_pmos w=139.6u l=5u ng=1 m=1
+XMSH7 T PTB TB VDDA sg13_hv_pmos w=142.39u l=5u ng=1 m=1
 XSSH7 TB BSTB VDDA VDDA sg13_hv_pmos w=4u l=0.5u ng=1 m=1
-XMCN7 S NTB SB VSS sg13_hv_nmos w=140u l=10u ng=1 m=1
+XMCN7 S NTB SB VSS sg13_hv_nmos w=140u l=9.75u ng=1 m=1
 XSCN7 SB BST VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 * power-down clamp of T (no node floats)
 XMCL T PD VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1

@@ -2,11 +2,12 @@
 
 A hard macro for an IHP SG13G2 sensor-interface chip: a current-mode, Class A, log-domain
 universal biquad in the Kerwin-Huelsman-Newcomb structure. Two state-space log-domain lossy
-integrators (npn13G2 translinear loops on 20 pF cap_cmim capacitors) with their loss cancelled by
-translinear feedback give low-pass, band-pass and high-pass output currents with
-f0 = If / (2 pi C n VT), 8.65 to 10.49 kHz over the corners (Results) from a 32.5 nA PTAT
-reference, Q = 2 or 5 (QSEL) and a 4-bit damping trim (QTRIM). It draws 0.81 uA from 1.5 V when
-active and 0.81 nA at most when powered down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
+integrators (npn13G2 translinear loops on 20 pF cap_cmim capacitors) with their loss cancelled
+by translinear feedback give low-pass, band-pass and high-pass output currents with f0 = If / (2
+pi C n VT), 8.82 to 10.70 kHz at Q = 2 over the corners and 8.66 to 10.74 kHz at Q = 5 over the
+corners at 0 and 70 C (Results), from a 32.5 nA PTAT reference, Q = 2 or 5 (QSEL) and a 4-bit
+damping trim (QTRIM). It draws 0.81 uA from 1.5 V when active and 0.81 nA at most when powered
+down (Results). A SystemVerilog wake-up sequencer (wake_seq) releases it in 28 clocks of a
 32.768 kHz clock.
 
 Every block is in transistors, with the sequencer, a bench for every row of the
@@ -163,7 +164,7 @@ leaves them):
 
 | bench | deck | what it prints |
 |---|---|---|
-| ac | bench/ac.sp | band-pass f0 and Q at QSEL 0 and 1 (locked rows; bp_f0_margin) |
+| ac | bench/ac.sp | band-pass f0 and Q at QSEL 0 and 1 (locked rows, bp_f0_q5 at 0 and 70 C among them; bp_f0_margin) |
 | tune | bench/tune.sp | f0 and Q at If = 100 nA and 10 nA, their f0 ratio (f0_tuning_ratio; bp_q2_10n, bp_q2_100n) |
 | thd | bench/thd.sp | LP THD at 1 kHz with m = 0.5 after 6 ms; the least output currents in If |
 | idle, pd | bench/idle.sp, bench/pd.sp | I(VDDA) active (1.5 to 2 ms) and in power-down with IIN and IREF applied; pin currents in power-down |
@@ -193,7 +194,7 @@ than 15% from 1.5 If.
 
 biquad_core (both compressors, both integrators, the multiplier) is drawn by
 layout/biquad_core.tcl, a Magic script that reads every W, L and npn13G2 count from spice/*.sp
-at each run: 252.2 x 212.2 um, 53515 um^2. Bottom up: a gate channel, the NMOS sinks of S, N
+at each run: 252.2 x 212.5 um, 53576 um^2. Bottom up: a gate channel, the NMOS sinks of S, N
 and B, their channel, the two npn13G2 rows with their channel between them, the PMOS shift
 sources over their well tie, a gate channel, the NMOS sinks of K, their channel, and the
 caps. The 48 units (kit cells from sg13g2_pr.gds) stand in two rows with the same sequence in
@@ -212,8 +213,8 @@ that every device lies within 20 um of a tie (LU.a, LU.b).
 `signoff run signoff/biquad_core.toml` signs the core off alone: DRC (the kit's KLayout deck),
 LVS (Magic, netgen), PEX, the npn13G2 unit count (core_npn_units, R14) and a planted open on
 T2 (tests/faults). On the extracted core, `signoff sim signoff/minilog_biquad.toml ac --corner tt`
-gives f0 9499.9 Hz, Q 1.9905 and Q5 4.9322 (with --schematic 9561.5 Hz, 2.0017, 5.0165); the loop nodes carry 38 to 58 fF of wiring, over the
-plan's 20 fF (signoff/pending).
+gives f0 9689.1 Hz, Q 1.9996 and Q5 4.9905 (with --schematic 9748.8 Hz, 2.0081, 5.0571); the
+loop nodes carry 38 to 58 fF of wiring, over the plan's 20 fF (signoff/pending).
 
 ## Layout of the repository
 

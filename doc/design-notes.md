@@ -191,3 +191,42 @@ From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, be
    by construction: +0.5 mV tt, +3.2 mV ff_hot), VCE 1.31 V at ff_hot with the start-up drive
    (vce). Removed with the drive: without it the bypass closes before the cap nodes are up at
    10 nA and put 1.545 V across QI at ff_hot (vce), over the locked 1.5 V.
+
+## Centring f0
+
+37. **Band-pass f0 at Q = 5 below 8.5 kHz at ss, 70 C.** Symptom: with the lock's row bp_f0_q5
+   (ac at 0 and 70 C at each corner), f0 at QSEL 1 was 8486.6 Hz at ss_cold models, 70 C
+   (limit 8500), QSEL 0 8580.7 Hz (ac, --corner tt,ss_cold,ff_hot --at temp=0,70, extracted
+   core). Cause: f0 centred low, 9499.9 Hz at tt against the 9.82 kHz of If/(2 pi C n VT);
+   the slow corner's capacitors take about 9% more, 70 C 1% more, QSEL 1 1% more.
+38. **The ac deck's QSEL 1 op at 0 C.** Symptom: ngspice's transient fallback (a void run) on
+   the QSEL 1 op at ff_hot, 0 C at the config's reltol 1e-4, also with QSEL 1 from the deck's
+   start and with `alter` in place of `reset`; with the tau pairs at 1.02 If, at ss_cold, 0 C
+   at reltol 1e-3 as well (ac, --at temp=0,70). Cause: Newton cycling, as note 33; converged
+   at 1e-4, 3e-4 and 2e-3 there (hand runs of the deck under build/dev), and 3e-4 failed at
+   ff_hot, 0 C. Fix: the deck sets reltol 1e-3 for the QSEL 0 op and 2e-3 for the QSEL 1 op,
+   which converge at all six corner and temperature pairs; f0 and Q agree to 5 digits at 2e-3
+   and 3e-4 where both converge.
+39. **f0 centring, attempt 1: tau pairs 4.5% up by W.** The shift, cancel and K sinks and their
+   BOOST legs 1.045 times wider. The 20.9 um NMOS drew as two 10.45 um fingers (NMOS fingers
+   at most 20 um), which carry about 1.8% less per W than the 20 um unit, and Q set to 2 rose
+   to 2.36 at ff_hot (ac, extracted core; limit 2.3), Q5 8.77. Reverted: the NMOS are scaled
+   by L (20u/9.46u gives 1.0441 to 1.0462 of 20u/10u over 0 to 70 C and the three corners,
+   lone-device runs under build/dev/mos), the PMOS by W.
+40. **f0 centring, attempt 2: tau pairs at 1.045 If by L.** f0 9031 to 10952 Hz at QSEL 0 and
+   8860 Hz or more at QSEL 1 (ac, every corner, 0 and 70 C), but the QSEL 1 wake-up at
+   ff_hot went from 0.53% to 2.53% at READY, over its 1% limit, and 5.18% at ss_cold against
+   the listed 4.56% (chk_wake_q5). Cause: LP steps 7 to 17% at BOOST's end (F1) and rings at
+   Q = 5; the figure at READY samples that ring, and f0 and Q5 move its phase and decay.
+   Left out.
+41. **f0 centring, attempt 3: tau pairs at 1.02 If.** A sweep of the pair ratio with shift and
+   sink matched (PMOS W times r, NMOS L for the same current), chk_wake_q5 at tt, ss_cold and
+   ff_hot: LP at READY at ff_hot 0.18% (1.01), 0.49% (1.015), 0.89% (1.02), 1.35% (1.025),
+   1.53% (1.03), 1.94% (1.035), 2.14% (1.04), 2.53% (1.045). (A first sweep took NMOS L as
+   10 um / r, which in weak inversion gives only r^0.79, and was discarded.) Built: 1.02,
+   PMOS 20.71u and 142.39u, NMOS L 9.75u. f0 8824 Hz at ss_cold to 10700 Hz at ff_hot at
+   QSEL 0, 8656.4 Hz or more at QSEL 1 (ac, every corner, 0 and 70 C); bp_f0_margin's 8840 Hz
+   stays missed by 0.2% (pending), since a larger ratio takes the wake-up at ff_hot over 1%.
+   The listed misses stay within a tenth: LP at READY at QSEL 1 4.46% at worst (ss_cold),
+   4.92% after READY (listed 4.73%; chk_wake_q5), 51.7% and 52.0% at 10 nA (chk_wake_10n,
+   tt), 5.11% with e_b (chk_wake_q5_eb, tt), 40.45 dB (noise, tt), Q5 6.78 at ff_hot (ac).
