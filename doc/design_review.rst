@@ -37,7 +37,7 @@ Design review of the plan
      - high
      - input_stage: a log diode at the pin and a matched copy into in1
      - cin_q2_f0_c0, cin_q2_q_c0, cin_q2_f0_c10, cin_q2_q_c10 and the same at Q = 5
-       (rev_cin, tt): Q at Q = 2 moves 2.12% with 10 pF, pending
+       (rev_cin, tt): Q at Q = 2 moves 2.17% with 10 pF, pending
    * - R3
      - no level shift into integrator 2: its sink in triode
      - high
@@ -47,7 +47,7 @@ Design review of the plan
      - Class A range near f0: a peak input above If/(Q sqrt 2) cuts the compressor off
      - medium
      - 1.5 If DC gives 0.53 If at Q = 2; the datasheet states the range
-     - bp_thd (rev_bp_thd, tt): 1.97%, missed, pending
+     - bp_thd (rev_bp_thd, tt): 1.95%, missed, pending
    * - R5
      - VCE reached VDDA where power-down pulled an emitter to VSS under a supply-side collector
      - high
@@ -127,7 +127,7 @@ Review of the first cut and of its revision
      - high
      - boosted equilibrium equal to the normal one at every corner; BOOST may end in steps
      - wake_q5_settle (chk_wake_q5, every corner, 0.5%): missed at every corner on the
-       extracted core (4.0 to 4.7%), pending
+       extracted core (4.0 to 4.9%), pending
    * - F2
      - the expander's PMOS mirrors run at gm/Id 16 to 18 /V: not weak inversion
      - medium

@@ -40,7 +40,7 @@ HP = p^2 LP with p = s tau.
 
 ## Results
 
-From `signoff run signoff/minilog_biquad.toml` of commit 7e11f34 (2026-12-25, on this machine,
+From `signoff run signoff/minilog_biquad.toml` of commit f663eef (2026-12-26, on this machine,
 8 cores), copied from the run's spec/table.md: the locked rows, then the project's rows named
 for the corners, the If range and the drawn core. Every row simulates the extracted
 biquad_core with the other blocks as schematics; signoff marks such rows "on the schematic"
@@ -52,37 +52,38 @@ run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| bp_f0: Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 2: 10 kHz within 15% | at least 8500, at most 11500 | 8651.7 | Hz | ss_cold | 8651.7 | 10491 | met on the schematic |
-| f0_tuning_ratio: f0 at If = 100 nA over f0 at If = 10 nA | at least 9, at most 11 | 9.8699 |  | ss_cold | 9.8699 | 9.9037 | met on the schematic |
-| bp_q2: Band-pass Q set to 2 | at least 1.7, at most 2.3 | 2.1845 |  | ff_hot | 1.822 | 2.1845 | met on the schematic |
+| bp_f0: Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 2: 10 kHz within 15% | at least 8500, at most 11500 | 8824 | Hz | ss_cold | 8824 | 10700 | met on the schematic |
+| bp_f0_q5: Band-pass f0 at nominal If (32.5 nA PTAT), Q set to 5: 10 kHz within 15%, at 0 and 70 C at each corner | at least 8500, at most 11500 | 8656.4 | Hz | ss_cold temp=70 | 8656.4 | 10740 | met on the schematic |
+| f0_tuning_ratio: f0 at If = 100 nA over f0 at If = 10 nA | at least 9, at most 11 | 9.8696 |  | ss_cold | 9.8696 | 9.904 | met on the schematic |
+| bp_q2: Band-pass Q set to 2 | at least 1.7, at most 2.3 | 2.1936 |  | ff_hot | 1.8303 | 2.1936 | met on the schematic |
 | bp_q2_mismatch: Band-pass Q set to 2, fixed-seed mismatch run at typical, every sample | at least 1.7, at most 2.3 |  |  |  |  |  | not measured |
-| lp_thd: Low-pass THD at 1 kHz, sinusoid of 0.5 If on DC If | at most 1 | 0.35933 | % | ss_cold | 0.34335 | 0.35933 | met on the schematic |
-| idd_active: Active current from the 1.5 V supply, bench currents excluded | at most 2 | 0.81112 | uA | tt | 0.81112 | 0.81112 | met on the schematic |
-| idd_pd: Power-down current from the 1.5 V supply | at most 50 | 0.80601 | nA | ff_hot | 0.63699 | 0.80601 | met on the schematic |
+| lp_thd: Low-pass THD at 1 kHz, sinusoid of 0.5 If on DC If | at most 1 | 0.3587 | % | ss_cold | 0.34348 | 0.3587 | met on the schematic |
+| idd_active: Active current from the 1.5 V supply, bench currents excluded | at most 2 | 0.81384 | uA | tt | 0.81384 | 0.81384 | met on the schematic |
+| idd_pd: Power-down current from the 1.5 V supply | at most 50 | 0.80641 | nA | ff_hot | 0.637 | 0.80641 | met on the schematic |
 | wake_clocks: Ready rises 28 clocks after power-down is released (transistors with the logic) | at least 28, at most 28 | 28 | clocks | tt | 28 | 28 | met on the schematic |
-| wake_settle: Low-pass output within 1% of its final value when ready rises | at most 1 | 0.80587 | % | tt | 0.28803 | 0.80587 | met on the schematic |
+| wake_settle: Low-pass output within 1% of its final value when ready rises | at most 1 | 0.76659 | % | tt | 0.10614 | 0.76659 | met on the schematic |
 | model_f0: The behavioural model's f0 against the transistors' f0 at the same corner | at most 3 |  | % |  |  |  | not measured |
 | vce_max: Largest collector-emitter voltage of any npn13G2, active and powered down | at most 1.5 | 1.472 | V | ff_hot | 1.1343 | 1.472 | met on the schematic |
-| bp_dynamic_range: Band-pass dynamic range from .noise (stretch) | at least 45 | 40.549 | dB | tt | 40.549 | 40.549 | missed on the schematic (stretch) |
-| bp_q5: Band-pass Q set to 5, within 20% (stretch) | at least 4, at most 6 | 6.6972 |  | ff_hot | 3.8883 | 6.6972 | missed on the schematic (stretch) |
+| bp_dynamic_range: Band-pass dynamic range from .noise (stretch) | at least 45 | 40.454 | dB | tt | 40.454 | 40.454 | missed on the schematic (stretch) |
+| bp_q5: Band-pass Q set to 5, within 20% (stretch) | at least 4, at most 6 | 6.7823 |  | ff_hot | 3.9283 | 6.7823 | missed on the schematic (stretch) |
 | q5_stability: Q set to 5 after the trim: each fixed-seed sample's ringing decays at least 100 times over its window (the filter's stability) | at most 0.01 |  |  |  |  |  | not measured |
 | logic_bench: wake_seq's self-checking bench and reset test: failed cases | at most 0 | 0 |  | tt | 0 | 0 | met |
 | logic_setup_slack: wake_seq through the stock OpenROAD flow: worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | logic_hold_slack: wake_seq through the stock OpenROAD flow: worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | logic_route_drc: wake_seq through the stock OpenROAD flow: violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| bp_f0_margin: Band-pass f0 at nominal If with room for extraction: 8840 to 11040 Hz (R15) | at least 8840, at most 11040 | 8651.7 | Hz | ss_cold | 8651.7 | 10491 | missed on the schematic |
-| bp_q2_10n: Band-pass Q set to 2 at If = 10 nA (F3) | at least 1.7, at most 2.3 | 1.7248 |  | ss_cold | 1.7248 | 2.1096 | met on the schematic |
-| bp_q2_100n: Band-pass Q set to 2 at If = 100 nA (F3) | at least 1.7, at most 2.3 | 2.2765 |  | ff_hot | 1.8722 | 2.2765 | met on the schematic |
-| vbc_max: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, nominal If, QSEL 0 and 1: at most 0 V (F7; the lower bound is the supply) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
-| vbc_max_10n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 10 nA: at most 0 V (F7) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
-| vbc_max_100n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 100 nA: at most 0 V (F7) | at least -1.6, at most 0 |  | V |  |  |  | not measured |
+| bp_f0_margin: Band-pass f0 at nominal If with room for extraction: 8840 to 11040 Hz (R15) | at least 8840, at most 11040 | 8824 | Hz | ss_cold | 8824 | 10700 | missed on the schematic |
+| bp_q2_10n: Band-pass Q set to 2 at If = 10 nA (F3) | at least 1.7, at most 2.3 | 1.7358 |  | ss_cold | 1.7358 | 2.1217 | met on the schematic |
+| bp_q2_100n: Band-pass Q set to 2 at If = 100 nA (F3) | at least 1.7, at most 2.3 | 2.2789 |  | ff_hot | 1.8742 | 2.2789 | met on the schematic |
+| vbc_max: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, nominal If, QSEL 0 and 1: at most 0 V (F7; the lower bound is the supply) | at least -1.6, at most 0 | 0.35716 | V | ss_cold | 0.0028301 | 0.35716 | missed on the schematic |
+| vbc_max_10n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 10 nA: at most 0 V (F7) | at least -1.6, at most 0 | 0.25627 | V | ss_cold | -0.0012343 | 0.25627 | missed on the schematic |
+| vbc_max_100n: Largest base-collector voltage of any npn13G2 but the diodes, steady and active, If = 100 nA: at most 0 V (F7) | at least -1.6, at most 0 | 0.45832 | V | ss_cold | 0.0034998 | 0.45832 | missed on the schematic |
 | vce_budget: Largest collector-emitter voltage of any npn13G2 over every state, If 10 to 100 nA, QSEL 0 and 1: the architecture's budget (design review, R5, F6) | at most 1.45 | 1.472 | V | ff_hot | 1.1343 | 1.472 | missed on the schematic |
-| weak_inversion_min: Every hv current source in weak inversion (inversion coefficient at most 0.1): gm/Id at If = 100 nA over the same device's gm/Id at a hundredth of its current, the least over all devices | at least 0.85 | 0.4427 |  | ss_cold | 0.4427 | 0.4514 | missed on the schematic |
-| iout_pd_max: Largest ILP, IBP or IHP current in power-down with the pins at 0.75 V (design review, R20) | at most 1 | 0.048508 | nA | ff_hot | 0.035513 | 0.048508 | met on the schematic |
-| bias_on: Bias on: from PD_N's rise until the IREF line stays within 2 mV of its final value (design review, R13) | at most 150 | 315.3 | us | ss_cold | 193.15 | 315.3 | missed on the schematic |
-| wake_q5_settle: Wake-up at QSEL 1: LP within 0.5% of its final value at READY and after (F1) | at most 0.5 | 4.7278 | % | ss_cold | 3.9798 | 4.7278 | missed on the schematic |
-| wake_10n_settle: Wake-up at If = 10 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 51.45 | % | tt | 51.45 | 51.45 | missed on the schematic |
-| wake_100n_settle: Wake-up at If = 100 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 0.011801 | % | tt | 0.011801 | 0.011801 | met on the schematic |
+| weak_inversion_min: Every hv current source in weak inversion (inversion coefficient at most 0.1): gm/Id at If = 100 nA over the same device's gm/Id at a hundredth of its current, the least over all devices | at least 0.85 | 0.4428 |  | ss_cold | 0.4428 | 0.4514 | missed on the schematic |
+| iout_pd_max: Largest ILP, IBP or IHP current in power-down with the pins at 0.75 V (design review, R20) | at most 1 | 0.048497 | nA | ff_hot | 0.035514 | 0.048497 | met on the schematic |
+| bias_on: Bias on: from PD_N's rise until the IREF line stays within 2 mV of its final value (design review, R13) | at most 150 | 314.73 | us | ss_cold | 193.02 | 314.73 | missed on the schematic |
+| wake_q5_settle: Wake-up at QSEL 1: LP within 0.5% of its final value at READY and after (F1) | at most 0.5 | 4.9171 | % | ss_cold | 4.0231 | 4.9171 | missed on the schematic |
+| wake_10n_settle: Wake-up at If = 10 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 51.998 | % | tt | 51.998 | 51.998 | missed on the schematic |
+| wake_100n_settle: Wake-up at If = 100 nA: LP within 1% of its final value at READY and after (R7, R18) | at most 1 | 0.011814 | % | tt | 0.011814 | 0.011814 | met on the schematic |
 | core_npn_units: npn13G2 units of the schematic missing as separate instances in the simulated core (R14) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | lub_violations: LU.b: N+ diffusion areas outside NWell with any portion beyond 20 um of a substrate tie (P+ diffusion with contact and Metal1), drawn core | at most 0 | 0 |  | tt | 0 | 0 | met |
 | wide_space_violations: Wide-line spacing on the drawn core, over parallel runs above 1 um: Metal1 0.22 um beside lines wider than 0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um; Metal1 to Metal5 0.6 um where width and run pass 10 um; TopMetal2 5 um beside lines wider than 5 um over runs above 50 um | at most 0 | 0 |  | tt | 0 | 0 | met |
