@@ -75,7 +75,8 @@ Design review of the plan
    * - R9
      - QSEL = 1 on an untrimmed or wrongly trimmed part oscillates
      - medium
-     - the datasheet states that QSEL = 1 needs the trim; Q is held at 2 during the wake-up
+     - the README's Ports table states that QSEL = 1 needs the part's trim code (the datasheet
+       is not built); Q is held at 2 during the wake-up
      - q5_stability (locked, mismatch: each trimmed sample's ringing at QSEL 1 decays);
        qsel_rise_pp, qsel_fall_pp (chk_qsel_change, tt)
    * - R10
@@ -327,3 +328,9 @@ Faults found after the sign-off
      - high
      - tau pairs at 1.02 If: 8656.4 Hz (design notes 37 to 41)
      - bp_f0_q5 (locked; ac, every corner, 0 and 70 C)
+   * - S2
+     - PD_N tied to VDDL on a joint ramp: READY before LP settles; QSEL 1 untrimmed can
+       oscillate; over 2 pF on IIN, LP THD grows
+     - medium
+     - the README's Ports table states each condition
+     - none: documents only

@@ -131,13 +131,13 @@ note `Transient op started`; the trim search fails on the same note in its own s
 |---|---|---|---|
 | VDDA, VSS | supply | 1.45 to 1.55 V | analog supply, the only ground |
 | VDDL | supply | 1.14 to 1.26 V | logic supply: wake_seq, level-shifter inputs; may rise after VDDA |
-| IIN | current in | If + i | DC equal to IREF |
+| IIN | current in | If + i | DC equal to IREF; source capacitance at most 2 pF, as in the benches |
 | IREF | current in | 10 to 100 nA, PTAT | If; 32.5 nA at 27 C |
 | ILP, IBP, IHP | current out | DC 1.5 If | sunk from the next stage, a node near 0.75 V |
-| QSEL | VDDL logic | 0: Q = 2, 1: Q = 5 | through wake_seq: Q = 2 until clock 10 of a wake-up |
-| QTRIM3..0 | VDDL logic | two's complement | static damping trim, step 0.04, codes -8..+7 |
+| QSEL | VDDL logic | 0: Q = 2, 1: Q = 5 | through wake_seq: Q = 2 until clock 10 of a wake-up; Q = 5 needs the part's trim code: untrimmed, or with a higher code, the filter can oscillate |
+| QTRIM3..0 | VDDL logic | two's complement | static damping trim, step 0.04, codes -8..+7; set for each part to the code whose Q at QSEL 0 lies nearest 2 (the trim search) |
 | CLK | VDDL logic | 32.768 kHz | wake-up timing; may stop in power-down |
-| PD_N | VDDL logic | 0 = power down | asynchronous; its rise starts the wake-up |
+| PD_N | VDDL logic | 0 = power down | asynchronous; its rise starts the wake-up; hold low until VDDA and VDDL are within their ranges; tied to VDDL on a joint supply ramp, READY can rise before LP has settled |
 | READY | VDDL logic out | | rises on the 28th CLK rise after PD_N rises; falls with PD_N |
 
 minilog_analog, the macro less wake_seq, adds BOOST and QSEL_INT (wake_seq's outputs) as inputs
