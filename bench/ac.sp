@@ -9,8 +9,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* looser reltol for the ops (1e-3, the QSEL 1 op 2e-3): at the config's 1e-4 Newton cycles on
-* the QSEL 1 op at some corners (design notes); reset restores 1e-4, so it is set again
+* looser reltol for the ops: at the config's 1e-4 Newton cycles on the QSEL 1 op at some
+* corners; 1e-3 here and 2e-3 for the QSEL 1 op converge at every corner (design notes)
 option reltol=1e-3
 op
 ac dec 200 1k 100k

@@ -213,12 +213,12 @@ From the block work on level_shifter and vddl_detect (bench/level_shifter.sp, be
    to 2.36 at ff_hot (ac, extracted core; limit 2.3), Q5 8.77. Reverted: the NMOS are scaled
    by L (20u/9.46u gives 1.0441 to 1.0462 of 20u/10u over 0 to 70 C and the three corners,
    lone-device runs under build/dev/mos), the PMOS by W.
-40. **f0 centring, attempt 2: tau pairs at 1.045 If by L.** f0 9031 to 10952 Hz at QSEL 0 and
-   8860 Hz or more at QSEL 1 (ac, every corner, 0 and 70 C), but the QSEL 1 wake-up at
-   ff_hot went from 0.53% to 2.53% at READY, over its 1% limit, and 5.18% at ss_cold against
-   the listed 4.56% (chk_wake_q5). Cause: LP steps 7 to 17% at BOOST's end (F1) and rings at
-   Q = 5; the figure at READY samples that ring, and f0 and Q5 move its phase and decay.
-   Left out.
+40. **f0 centring, attempt 2: tau pairs at 1.045 If by L.** f0 at QSEL 0 9031 Hz at ss_cold to
+   10952 Hz at ff_hot (11054 Hz at ff, 0 C), 8860 Hz or more at QSEL 1 (ac, every corner, 0 and
+   70 C), but the QSEL 1 wake-up at ff_hot went from 0.53% to 2.53% at READY, over its 1%
+   limit, and 5.18% at ss_cold against the listed 4.56% (chk_wake_q5). Cause: LP steps 7 to 17%
+   at BOOST's end (F1) and rings at Q = 5; the figure at READY samples that ring, and f0 and Q5
+   move its phase and decay. Left out.
 41. **f0 centring, attempt 3: tau pairs at 1.02 If.** A sweep of the pair ratio with shift and
    sink matched (PMOS W times r, NMOS L for the same current), chk_wake_q5 at tt, ss_cold and
    ff_hot: LP at READY at ff_hot 0.18% (1.01), 0.49% (1.015), 0.89% (1.02), 1.35% (1.025),
